@@ -1,0 +1,60 @@
+# NEWT build, benches and tests
+
+PYTHON   ?= python3
+CORNER   ?= tt
+CONFIG   := signoff/newt.toml
+RTL      := rtl/newt_seq.sv rtl/newt_terms.sv rtl/newt_correct.sv
+BENCHES  := wake convert thd charge offset settle
+
+.PHONY: all rtl benches test logic reset unit signoff $(BENCHES) clean
+
+all: rtl benches
+
+# Sequencer for d_cosim, through Verilator: vlnggen names the library after the first .v file
+rtl: build/rtl/newt_cosim.so
+
+build/rtl/newt_cosim.so: rtl/newt_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	cp rtl/newt_cosim.sv build/rtl/newt_cosim.v
+	cd build/rtl && ngspice vlnggen newt_cosim.v $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
+	  || { tail -20 vlnggen.log; exit 1; }
+	@test -f $@ || { tail -20 build/rtl/vlnggen.log; exit 1; }
+
+benches: build/benches/wake_host.vec
+
+build/benches/wake_host.vec: meas/hostvec.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m meas.hostvec wake > $@
+
+# One bench at one corner: make wake CORNER=ss_cold
+$(BENCHES): all
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Tests: measurement code, logic bench and reset test
+test: unit logic reset
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+build/rtl/newt_seq_tb.vvp: tb/newt_seq_tb.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ tb/newt_seq_tb.sv $(RTL)
+
+build/rtl/newt_reset_tb.vvp: tb/newt_reset_tb.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ tb/newt_reset_tb.sv $(RTL)
+
+logic: build/rtl/newt_seq_tb.vvp
+	vvp -n $< | tee build/rtl/logic.log
+	@grep -q '^failures = 0$$' build/rtl/logic.log
+
+reset: build/rtl/newt_reset_tb.vvp
+	vvp -n $< | tee build/rtl/reset.log
+	@grep -q '^unknown_outputs = 0$$' build/rtl/reset.log
+
+# The whole sign-off
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Measurement and bench-generation code of the NEWT benches."""

@@ -1,0 +1,137 @@
+// NEWT sequencer
+// Runs back-to-back conversions of 16 clocks whenever pd is low: 5 clocks of track, one clock of hold
+// while the bit-9 correction settles, then 10 bit cycles (bits 9..4 on the array, 4 bits on the SUB
+// string) with the retained terms applied through the calDAC. Every register runs on the falling edge
+// of clk; the latch evaluates while clk is high. pd powers the analog blocks down at once and releases
+// through two flops. The calibration engine is not part of this revision, so cal_start only clears
+// the sticky flags.
+module newt_seq (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       pd,
+  input  logic       cal_start,
+  input  logic       comp,
+  input  logic [1:0] term_sel,
+  input  logic [7:0] term_wdata,
+  input  logic       term_we,
+  output logic [7:0] term_rdata,
+  output logic       samp,
+  output logic       latch,
+  output logic       rst_top,
+  output logic       pd_a,
+  output logic [5:0] dac,
+  output logic [3:0] sub,
+  output logic [5:0] cal,
+  output logic [9:0] data,
+  output logic       data_valid,
+  output logic       cal_busy,
+  output logic       terms_valid,
+  output logic       cal_aborted,
+  output logic       cal_saturated
+);
+
+  localparam logic [3:0] STEP_HOLD  = 4'd5;
+  localparam logic [3:0] STEP_FIRST = 4'd6;
+  localparam logic [9:0] TRACK_CODE = 10'b10_0000_0000;
+  localparam logic [5:0] CAL_MID    = 6'd32;
+
+  // reset: asynchronous assert, synchronous release
+  logic [1:0] rst_sync;
+  logic       run_rst_n;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) rst_sync <= '0;
+    else        rst_sync <= {rst_sync[0], 1'b1};
+
+  assign run_rst_n = rst_sync[1];
+
+  // power-down: asynchronous assert, release through two flops; reset powers down too
+  logic [1:0] pd_sync;
+  logic       pd_or_rst;
+
+  assign pd_or_rst = pd | ~rst_n;
+
+  always_ff @(negedge clk or posedge pd_or_rst)
+    if (pd_or_rst) pd_sync <= '1;
+    else           pd_sync <= {pd_sync[0], 1'b0};
+
+  assign pd_a = pd | pd_sync[1];
+
+  // retained terms
+  logic signed [7:0] term [4];
+
+  assign cal_busy = 1'b0;
+
+  newt_terms terms (
+    .clk, .rst_n(run_rst_n), .cal_busy, .term_sel, .term_wdata, .term_we,
+    .term_rdata, .term, .terms_valid
+  );
+
+  // conversion state
+  logic [3:0] step;
+  logic [9:0] code;
+  logic       samp_q;
+  logic       latch_en;
+  logic [9:0] code_next;
+  logic [5:0] cal_next;
+  logic       cal_sat_next;
+
+  // the decision at the end of step s settles bit 15 - s and sets the next trial bit
+  logic [9:0] trial;
+  logic       deciding;
+
+  assign deciding  = step >= STEP_FIRST;
+  assign trial     = deciding ? 10'b1 << (4'd15 - step) : 10'b0;
+  assign code_next = (step == 4'd15) ? TRACK_CODE
+                   : (code & ~trial) | (comp ? 10'b0 : trial) | (trial >> 1);
+
+  newt_correct correct (
+    .bits(code_next[9:6]), .term, .cal(cal_next), .saturated(cal_sat_next)
+  );
+
+  always_ff @(negedge clk or negedge run_rst_n) begin
+    if (!run_rst_n) begin
+      step       <= '0;
+      code       <= TRACK_CODE;
+      cal        <= CAL_MID;
+      samp_q     <= 1'b1;
+      latch_en   <= 1'b0;
+      data       <= '0;
+      data_valid <= 1'b0;
+    end else if (pd_sync[1]) begin
+      step       <= '0;
+      code       <= TRACK_CODE;
+      cal        <= CAL_MID;
+      samp_q     <= 1'b1;
+      latch_en   <= 1'b0;
+      data_valid <= 1'b0;
+    end else begin
+      step       <= step + 4'd1;
+      samp_q     <= (step == 4'd15) || (step < STEP_HOLD - 4'd1);
+      latch_en   <= (step >= STEP_HOLD) && (step != 4'd15);
+      data_valid <= (step == 4'd15);
+      if (step == 4'd15) data <= ~{code[9:1], ~comp};
+
+      if (step >= STEP_HOLD) begin
+        code <= code_next;
+        cal  <= (step == 4'd15) ? CAL_MID : cal_next;
+      end
+    end
+  end
+
+  // sticky until the next cal_start
+  always_ff @(negedge clk or negedge run_rst_n)
+    if (!run_rst_n)                                        cal_saturated <= 1'b0;
+    else if (cal_start)                                    cal_saturated <= 1'b0;
+    else if (!pd_sync[1] && step >= STEP_HOLD && step != 4'd15 && cal_sat_next)
+                                                           cal_saturated <= 1'b1;
+
+  assign cal_aborted = 1'b0;
+  assign rst_top     = 1'b0;
+
+  assign samp  = samp_q & ~pd_a;
+  assign latch = clk & latch_en & ~pd_a;
+  assign dac   = code[9:4];
+  assign sub   = code[3:0];
+
+endmodule

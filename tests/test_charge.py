@@ -1,0 +1,112 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import charge
+
+ROOT = Path(__file__).resolve().parents[1]
+LSB = charge.LSB_V
+NOMINAL = np.array([-0.9, -0.7, -0.5, -0.3, -0.1, 0.0, 0.1, 0.3, 0.5, 0.7, 0.9])
+OFFSETS = {0.1: 0.4, 0.3: -0.4, 0.5: -0.4, 0.7: 0.4, 0.9: 0.0}
+
+
+def sweep():
+    code = np.round(512 - NOMINAL / LSB)
+    delta = np.array([np.sign(v) * OFFSETS.get(round(abs(v), 1), 0.0) for v in NOMINAL])
+    vin = (512 - code + delta) * LSB
+    return vin, code
+
+
+def nulled(vin, code, gain=0.998, step=1.01 * LSB, offset=0.2e-3):
+    return gain * vin + step * (code - 512) + offset
+
+
+def write_table(directory, vin, code, vdiff):
+    path = directory / "residual.txt"
+    rows = np.column_stack([np.arange(len(vin)), vin, code, vdiff])
+    np.savetxt(path, rows, header="number vin code vdiff", comments="")
+    return path
+
+
+def run_post(directory):
+    return subprocess.run(
+        [sys.executable, "-m", "meas.charge"],
+        cwd=ROOT,
+        env={"SIGNOFF_DIR": str(directory), "PATH": "/usr/bin:/bin"},
+        capture_output=True,
+        text=True,
+    )
+
+
+def test_straight_line_has_no_residue():
+    vin, code = sweep()
+    result = charge.fit_residue(vin, code, nulled(vin, code))
+    assert result["residue_lsb"] < 1e-9
+    assert result["gain"] == pytest.approx(0.998)
+    assert result["step_v"] == pytest.approx(1.01 * LSB)
+    assert result["offset_v"] == pytest.approx(0.2e-3)
+
+
+def test_midscale_step_is_seen():
+    # A sign-dependent charge of 1 LSB must not vanish into the gain or the DAC step
+    vin, code = sweep()
+    vdiff = nulled(vin, code) + 0.5 * LSB * np.sign(vin)
+    assert 0.3 < charge.fit_residue(vin, code, vdiff)["residue_lsb"] < 0.6
+
+
+def test_single_outlier_either_end():
+    vin, code = sweep()
+    for index, size in ((0, 0.8), (-1, 0.3)):
+        vdiff = nulled(vin, code)
+        vdiff[index] += size * LSB
+        result = charge.fit_residue(vin, code, vdiff)
+        assert result["worst_vin"] == pytest.approx(vin[index])
+        assert 0.5 * size < result["residue_lsb"] < size
+
+
+def test_post_prints_figures(tmp_path):
+    vin, code = sweep()
+    vdiff = nulled(vin, code)
+    vdiff[3] -= 0.4 * LSB
+    write_table(tmp_path, vin, code, vdiff)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert 0.2 < float(figures["residue_lsb"]) < 0.4
+    assert float(figures["offset_mv"]) == pytest.approx(0.2, abs=0.1)
+
+
+def test_post_prints_dac_step(tmp_path):
+    vin, code = sweep()
+    write_table(tmp_path, vin, code, nulled(vin, code, step=0.97 * LSB))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["dac_step_lsb"]) == pytest.approx(0.97, abs=1e-3)
+
+
+def test_missing_file_fails(tmp_path):
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "residue_lsb" not in result.stdout
+
+
+def test_garbled_table_fails(tmp_path):
+    vin, code = sweep()
+    vdiff = nulled(vin, code)
+    vdiff[2] = np.nan
+    write_table(tmp_path, vin, code, vdiff)
+    assert run_post(tmp_path).returncode != 0
+    (tmp_path / "residual.txt").write_text("number vin vdiff\n0 0.1 0.0\n")
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_collinear_codes_fail():
+    # Inputs exactly on code centres cannot separate gain from DAC step
+    code = np.round(512 - NOMINAL / LSB)
+    vin = (512 - code) * LSB
+    with pytest.raises(ValueError):
+        charge.fit_residue(vin, code, nulled(vin, code))

@@ -1,0 +1,33 @@
+import pytest
+
+from meas.convert import SAMPLE_TO_CODE, assign_codes, figures, input_schedule
+
+
+def test_each_input_gets_the_conversion_that_sampled_it():
+    schedule = [(0.0, -0.5), (1.7e-6, 0.0), (2.7e-6, 0.5)]
+    samples = [0.6e-6, 1.6e-6, 2.6e-6, 3.6e-6]
+    codes = [(100 + index, sample + SAMPLE_TO_CODE) for index, sample in enumerate(samples)]
+    assert assign_codes(codes, schedule) == [101, 102, 103]
+
+
+def test_missing_conversion_fails():
+    schedule = [(0.0, -0.5), (1.7e-6, 0.0)]
+    codes = [(100, 0.6e-6 + SAMPLE_TO_CODE), (101, 1.6e-6 + SAMPLE_TO_CODE)]
+    with pytest.raises(ValueError):
+        assign_codes(codes, schedule)
+
+
+def test_schedule_changes_after_each_sampling_edge():
+    schedule = input_schedule()
+    gaps = [later[0] - earlier[0] for earlier, later in zip(schedule[1:], schedule[2:])]
+    assert all(gap == pytest.approx(1e-6) for gap in gaps)
+
+
+def test_figures_of_an_ideal_transfer():
+    lsb = 2 * 1.0 * 0.96 / 1040
+    inputs = [-0.7, -0.1, 0.0, 0.1, 0.7]
+    codes = [round(511.5 + value / lsb) for value in inputs]
+    lines = dict(line.split(" = ") for line in figures(inputs, codes, 1.0))
+    assert float(lines["eta"]) == pytest.approx(0.96, rel=2e-3)
+    assert float(lines["inl8_lsb"]) < 0.6
+    assert float(lines["full_scale_v"]) == pytest.approx(1024 * lsb, rel=2e-3)
