@@ -6,9 +6,13 @@ CONFIG   := signoff/newt.toml
 RTL      := rtl/newt_seq.sv rtl/newt_terms.sv rtl/newt_correct.sv
 BENCHES  := wake convert thd charge offset settle
 
-.PHONY: all rtl benches test logic reset unit signoff $(BENCHES) clean
+.PHONY: all deps rtl benches test lint logic reset unit signoff $(BENCHES) clean
 
-all: rtl benches
+all: deps rtl benches
+
+# Python packages that the measurement code and its tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 
 # Sequencer for d_cosim, through Verilator: vlnggen names the library after the first .v file
 rtl: build/rtl/newt_cosim.so
@@ -31,9 +35,12 @@ $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Tests: measurement code, logic bench and reset test
-test: unit logic reset
+test: unit lint logic reset
 
-unit:
+lint:
+	verilator --lint-only -Wall --top-module newt_seq $(RTL)
+
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 build/rtl/newt_seq_tb.vvp: tb/newt_seq_tb.sv $(RTL)

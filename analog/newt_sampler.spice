@@ -19,7 +19,7 @@ XRBN RSTB RST_TOP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 XCBP CBPP CBNP sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 290 fF, ten times the gate load, keeps Vgs near 0.9 VDDA
 XPREP CBNP PRE VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom plate to VSSA in hold
 XCHGP CBPP GP VDDA CBPP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ top plate to VDDA in hold, well on the boosted node
-XONP GP XP CBPP CBPP sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt for overdrive at ss_cold
+XONP GP XP CBPP CBPP sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ standard Vt: the lvt device leaked 1.2 uA in hold at ff_hot
 XINP VINP GP CBNP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate follows the input
 XXFP XP GP CBNP VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds XP at the input, limits MP stress
 XXSP XP SAMP CBNP VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts the boost
@@ -35,7 +35,7 @@ XDMP TOPP VSSA VINN VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 
 XCBN CBPN CBNN sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 290 fF, ten times the gate load, keeps Vgs near 0.9 VDDA
 XPREN CBNN PRE VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bottom plate to VSSA in hold
 XCHGN CBPN GN VDDA CBPN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ top plate to VDDA in hold, well on the boosted node
-XONN GN XN CBPN CBPN sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt for overdrive at ss_cold
+XONN GN XN CBPN CBPN sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ standard Vt: the lvt device leaked 1.2 uA in hold at ff_hot
 XINN VINN GN CBNN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bottom plate follows the input
 XXFN XN GN CBNN VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds XN at the input, limits MP stress
 XXSN XN SAMP CBNN VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts the boost

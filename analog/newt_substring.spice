@@ -28,66 +28,67 @@ XR15 T14 T15 VSSA sky130_fd_pr__res_high_po w=0.69 l=21.5  $ same as segment 1
 XR16 T15 T16 VSSA sky130_fd_pr__res_high_po w=0.69 l=21.5  $ same as segment 1
 
 * Code complements
-XCI0A KN0 K0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives 2 gate inputs
-XCI0B KN0 K0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
-XCI1A KN1 K1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives 2 gate inputs
-XCI1B KN1 K1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
-XCI2A KN2 K2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives 2 gate inputs
-XCI2B KN2 K2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
-XCI3A KN3 K3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives 2 gate inputs
-XCI3B KN3 K3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
+* Standard-Vt logic devices are 0.35 um long to keep power-down leakage down, as in the calDAC string.
+XCI0A KN0 K0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives 2 gate inputs
+XCI0B KN0 K0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
+XCI1A KN1 K1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives 2 gate inputs
+XCI1B KN1 K1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
+XCI2A KN2 K2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives 2 gate inputs
+XCI2B KN2 K2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
+XCI3A KN3 K3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives 2 gate inputs
+XCI3B KN3 K3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
 
 * Fine decoder, K1 to K0
-XF0N0 FB0 KN0 F0_0 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2-high stack at 1 um
-XF0N1 F0_0 KN1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of 2
-XF0P0 FB0 KN0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pulls the pfet gate lines high
-XF0P1 FB0 KN1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same
-XF0IN FS0 FB0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light nfet gate load
-XF0IP FS0 FB0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
-XF1N0 FB1 K0 F1_0 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2-high stack at 1 um
-XF1N1 F1_0 KN1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of 2
-XF1P0 FB1 K0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pulls the pfet gate lines high
-XF1P1 FB1 KN1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same
-XF1IN FS1 FB1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light nfet gate load
-XF1IP FS1 FB1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
-XF2N0 FB2 KN0 F2_0 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2-high stack at 1 um
-XF2N1 F2_0 K1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of 2
-XF2P0 FB2 KN0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pulls the pfet gate lines high
-XF2P1 FB2 K1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same
-XF2IN FS2 FB2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light nfet gate load
-XF2IP FS2 FB2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
-XF3N0 FB3 K0 F3_0 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2-high stack at 1 um
-XF3N1 F3_0 K1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of 2
-XF3P0 FB3 K0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pulls the pfet gate lines high
-XF3P1 FB3 K1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same
-XF3IN FS3 FB3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light nfet gate load
-XF3IP FS3 FB3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
+XF0N0 FB0 KN0 F0_0 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2-high stack at 1 um
+XF0N1 F0_0 KN1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of 2
+XF0P0 FB0 KN0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pulls the pfet gate lines high
+XF0P1 FB0 KN1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same
+XF0IN FS0 FB0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light nfet gate load
+XF0IP FS0 FB0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
+XF1N0 FB1 K0 F1_0 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2-high stack at 1 um
+XF1N1 F1_0 KN1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of 2
+XF1P0 FB1 K0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pulls the pfet gate lines high
+XF1P1 FB1 KN1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same
+XF1IN FS1 FB1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light nfet gate load
+XF1IP FS1 FB1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
+XF2N0 FB2 KN0 F2_0 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2-high stack at 1 um
+XF2N1 F2_0 K1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of 2
+XF2P0 FB2 KN0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pulls the pfet gate lines high
+XF2P1 FB2 K1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same
+XF2IN FS2 FB2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light nfet gate load
+XF2IP FS2 FB2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
+XF3N0 FB3 K0 F3_0 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2-high stack at 1 um
+XF3N1 F3_0 K1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of 2
+XF3P0 FB3 K0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pulls the pfet gate lines high
+XF3P1 FB3 K1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same
+XF3IN FS3 FB3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light nfet gate load
+XF3IP FS3 FB3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
 
 * Coarse decoder, K3 to K2
-XM0N0 MB0 KN2 M0_0 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2-high stack at 1 um
-XM0N1 M0_0 KN3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of 2
-XM0P0 MB0 KN2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pulls the pfet gate lines high
-XM0P1 MB0 KN3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same
-XM0IN MS0 MB0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light nfet gate load
-XM0IP MS0 MB0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
-XM1N0 MB1 K2 M1_0 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2-high stack at 1 um
-XM1N1 M1_0 KN3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of 2
-XM1P0 MB1 K2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pulls the pfet gate lines high
-XM1P1 MB1 KN3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same
-XM1IN MS1 MB1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light nfet gate load
-XM1IP MS1 MB1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
-XM2N0 MB2 KN2 M2_0 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2-high stack at 1 um
-XM2N1 M2_0 K3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of 2
-XM2P0 MB2 KN2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pulls the pfet gate lines high
-XM2P1 MB2 K3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same
-XM2IN MS2 MB2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light nfet gate load
-XM2IP MS2 MB2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
-XM3N0 MB3 K2 M3_0 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2-high stack at 1 um
-XM3N1 M3_0 K3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of 2
-XM3P0 MB3 K2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pulls the pfet gate lines high
-XM3P1 MB3 K3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same
-XM3IN MS3 MB3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light nfet gate load
-XM3IP MS3 MB3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
+XM0N0 MB0 KN2 M0_0 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2-high stack at 1 um
+XM0N1 M0_0 KN3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of 2
+XM0P0 MB0 KN2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pulls the pfet gate lines high
+XM0P1 MB0 KN3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same
+XM0IN MS0 MB0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light nfet gate load
+XM0IP MS0 MB0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
+XM1N0 MB1 K2 M1_0 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2-high stack at 1 um
+XM1N1 M1_0 KN3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of 2
+XM1P0 MB1 K2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pulls the pfet gate lines high
+XM1P1 MB1 KN3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same
+XM1IN MS1 MB1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light nfet gate load
+XM1IP MS1 MB1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
+XM2N0 MB2 KN2 M2_0 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2-high stack at 1 um
+XM2N1 M2_0 K3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of 2
+XM2P0 MB2 KN2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pulls the pfet gate lines high
+XM2P1 MB2 K3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same
+XM2IN MS2 MB2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light nfet gate load
+XM2IP MS2 MB2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
+XM3N0 MB3 K2 M3_0 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2-high stack at 1 um
+XM3N1 M3_0 K3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of 2
+XM3P0 MB3 K2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ pulls the pfet gate lines high
+XM3P1 MB3 K3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.35 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ same
+XM3IN MS3 MB3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light nfet gate load
+XM3IP MS3 MB3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x for the weak cold pfet
 
 * P selector, tap k
 XP0_0N PG0 FS0 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small, the string carries every leaf

@@ -11,9 +11,10 @@ RREF vref_s VREF 1
 VSSA VSSA 0 0
 VSSD VSSD 0 0
 
-* host bias: 10 uA in parallel with 10 Mohm, off while pd is high
-IBIAS_SRC vdda_s IBIAS PWL(0 10u 6.5050u 10u 6.5060u 0 7.6300u 0 7.6310u 10u)
-RBIAS_SRC vdda_s IBIAS 10Meg
+* host bias from its own supply: 10 uA in parallel with 10 Mohm, off while pd is high
+VHOST vhost 0 1.8
+IBIAS_SRC vhost IBIAS PWL(0 10u 6.5050u 10u 6.5060u 0 7.6300u 0 7.6310u 10u)
+RBIAS_SRC vhost IBIAS 10Meg
 
 * differential DC input through 50 ohm a side
 .param vin_diff = 0.3137

@@ -58,8 +58,9 @@ VREF_SRC vref_s 0 {{vref}}
 RREF vref_s VREF 1
 VSSA VSSA 0 0
 VSSD VSSD 0 0
-IBIAS_SRC vdda_s IBIAS 10u
-RBIAS_SRC vdda_s IBIAS 10Meg
+VHOST vhost 0 1.8
+IBIAS_SRC vhost IBIAS 10u
+RBIAS_SRC vhost IBIAS 10Meg
 
 VINP_SRC vinp_s 0 {pwl(schedule, 0.9, +1)}
 VINN_SRC vinn_s 0 {pwl(schedule, 0.9, -1)}
@@ -114,11 +115,24 @@ def assign_codes(codes, schedule):
     return results
 
 
-def figures(inputs, codes, vref):
-    gain, offset, residues = best_line(inputs, codes)
+def corrected_value(code, terms=hostvec.BENCH_TERMS):
+    """The input, in LSB above code 0, that a code stands for once the loaded terms are counted.
+
+    The terms act on the top plates through the calDAC, not on the code: a conversion that ends
+    with bit k of D = 1023 - code set has moved the top plates by -e_k/4 LSB.
+    """
+    d = 1023 - code
+    return code + sum(term for bit, term in zip(range(6, 10), terms) if d >> bit & 1) / 4
+
+
+def figures(inputs, codes, vref, terms=hostvec.BENCH_TERMS):
+    values = [corrected_value(code, terms) for code in codes]
+    gain, offset, residues = best_line(inputs, values)
+    raw_residues = best_line(inputs, codes)[2]
     lsb = 1.0 / gain
     eta = lsb * 1040 / (2 * vref)
     lines = [f"inl8_lsb = {abs(worst(residues)):.4f}",
+             f"inl8_raw_lsb = {abs(worst(raw_residues)):.4f}",
              f"lsb_mv = {lsb * 1e3:.5f}",
              f"eta = {eta:.5f}",
              f"full_scale_v = {1024 * lsb:.5f}",

@@ -85,8 +85,17 @@ module newt_seq (
   assign code_next = (step == 4'd15) ? TRACK_CODE
                    : (code & ~trial) | (comp ? 10'b0 : trial) | (trial >> 1);
 
+  // a conversion uses the terms that stood at its sampling edge, whatever the host writes meanwhile
+  logic signed [7:0] term_used [4];
+
+  always_ff @(negedge clk or negedge run_rst_n)
+    if (!run_rst_n)
+      for (int k = 0; k < 4; k++) term_used[k] <= '0;
+    else if (!pd_sync[1] && step == STEP_HOLD - 4'd1)
+      for (int k = 0; k < 4; k++) term_used[k] <= term[k];
+
   newt_correct correct (
-    .bits(code_next[9:6]), .term, .cal(cal_next), .saturated(cal_sat_next)
+    .bits(code_next[9:6]), .term(term_used), .cal(cal_next), .saturated(cal_sat_next)
   );
 
   always_ff @(negedge clk or negedge run_rst_n) begin
@@ -119,10 +128,10 @@ module newt_seq (
     end
   end
 
-  // sticky until the next cal_start
+  // sticky until the next cal_start or term write
   always_ff @(negedge clk or negedge run_rst_n)
     if (!run_rst_n)                                        cal_saturated <= 1'b0;
-    else if (cal_start)                                    cal_saturated <= 1'b0;
+    else if (cal_start || (term_we && !cal_busy))          cal_saturated <= 1'b0;
     else if (!pd_sync[1] && step >= STEP_HOLD && step != 4'd15 && cal_sat_next)
                                                            cal_saturated <= 1'b1;
 

@@ -165,6 +165,17 @@ module newt_seq_tb;
     end
     check(cal_saturated === 1'b0, "no saturation with small terms");
 
+    // a term written during a conversion waits for the next sampling edge
+    vin_lsb = -200.3;
+    @(posedge data_valid);
+    repeat (8) @(negedge clk);
+    write_term(3, 8'sd100);
+    @(posedge data_valid);
+    check(data == ideal_code(vin_lsb), $sformatf("term written mid-conversion acts at once: %0d", data));
+    @(posedge data_valid);
+    check(data != ideal_code(vin_lsb), "term written mid-conversion acts from the next conversion");
+    write_term(3, errors[3]);
+
     // power-down with the clock stopped
     @(posedge clk);
     #(PERIOD / 4);
@@ -198,6 +209,10 @@ module newt_seq_tb;
     @(posedge clk);
     cal_start = 1'b0;
     check(cal_saturated === 1'b0, "cal_saturated cleared by cal_start");
+    convert(300.3, code);
+    check(cal_saturated === 1'b1, "cal_saturated set again");
+    write_term(3, errors[3]);
+    check(cal_saturated === 1'b0, "cal_saturated cleared by a term write");
 
     $display("failures = %0d", failures);
     $display("%0d passed, %0d failed", checks - failures, failures);

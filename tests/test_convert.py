@@ -1,6 +1,6 @@
 import pytest
 
-from meas.convert import SAMPLE_TO_CODE, assign_codes, figures, input_schedule
+from meas.convert import SAMPLE_TO_CODE, assign_codes, corrected_value, figures, input_schedule
 
 
 def test_each_input_gets_the_conversion_that_sampled_it():
@@ -27,7 +27,34 @@ def test_figures_of_an_ideal_transfer():
     lsb = 2 * 1.0 * 0.96 / 1040
     inputs = [-0.7, -0.1, 0.0, 0.1, 0.7]
     codes = [round(511.5 + value / lsb) for value in inputs]
-    lines = dict(line.split(" = ") for line in figures(inputs, codes, 1.0))
+    lines = dict(line.split(" = ") for line in figures(inputs, codes, 1.0, terms=(0, 0, 0, 0)))
     assert float(lines["eta"]) == pytest.approx(0.96, rel=2e-3)
     assert float(lines["inl8_lsb"]) < 0.6
     assert float(lines["full_scale_v"]) == pytest.approx(1024 * lsb, rel=2e-3)
+
+
+def test_corrected_value_counts_the_terms_of_set_bits():
+    terms = (3, -2, 5, -6)
+    assert corrected_value(107, terms) == pytest.approx(107 + (-6 + 5 - 2) / 4)
+    assert corrected_value(557, terms) == pytest.approx(557 + (5 - 2 + 3) / 4)
+    assert corrected_value(1023, terms) == 1023
+    assert corrected_value(0, terms) == pytest.approx((3 - 2 + 5 - 6) / 4)
+
+
+def test_terms_applied_show_as_a_straight_line():
+    terms = (3, -2, 5, -6)
+    lsb = 2 * 1.0 * 0.96 / 1040
+    inputs = [-0.75, -0.1, -0.06, -0.03, 0.03, 0.09, 0.1, 0.75]
+    codes = []
+    for value in inputs:
+        # an ideal SAR whose top plates get the calDAC correction of the set bits
+        d = 0
+        for bit in range(9, -1, -1):
+            trial = d | 1 << bit
+            correction = -sum(term for k, term in zip(range(6, 10), terms) if trial >> k & 1) / 4
+            if value / lsb + trial - 512 + correction <= 0:
+                d = trial
+        codes.append(1023 - d)
+    lines = dict(line.split(" = ") for line in figures(inputs, codes, 1.0, terms))
+    assert float(lines["inl8_lsb"]) < 0.6
+    assert float(lines["inl8_raw_lsb"]) > 1.0

@@ -1,0 +1,199 @@
+Design review
+=============
+
+The plan was reviewed three times by reviewers who had only the NEWT specification and the plan
+in front of them. They worked cases through it by reading and hand calculation, and reported
+only faults that they could show with a failing case. The first review came before any design
+work (R1 to R9), a second one read the same plan again (S1 to S4), and a third one read the plan
+as built, with its changes (N1 to N8). The tables below keep each fault, what we did about it,
+and the test or run that covers it. "Open" means that the covering run is not built yet and the
+item stands in signoff/pending.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - blocker
+     - A preamp biased at the sampling edge takes an input-dependent gate charge, converted as an
+       S-shaped step of 2 to 4 LSB around mid-scale that calibration cannot see.
+     - The preamp tail is open and its common source lifted to VDDA while samp is high, and the
+       tail is enabled 3 to 4 ns after samp falls.
+     - charge bench (row sampling_charge, at most 0.25 LSB, every corner); convert bench with
+       inputs at +-0.1 V. A planted fault that ties the enable chain off must fail the
+       sampling_charge row.
+   * - R2
+     - major
+     - Standard-Vt switches and drivers have no overdrive between 0.73 V and VREF at ss_cold, and
+       the SUB levels crawl.
+     - Every VREF-domain switch and driver is lvt with the PMOS n-well on VREF. The SUB header is
+       about 0.4 kohm at ss_cold.
+     - settle bench (rows string_settling and sub_string_levels, every corner); convert inputs
+       with codes ending in SUB 15, 13, 2 and 1; convert_corners at ss_cold.
+   * - R3
+     - major
+     - Model weights taken from the array alone miss 40 to 60 fF of top-plate parasitics, so
+       model and transistor codes differ by 13 to 19 LSB at +0.8 V.
+     - Weights and eta will come from small-signal transfers of the whole top-plate node.
+     - Open: model_agreement comes with the model. The convert bench already measures eta on
+       the whole converter (0.964 at tt).
+   * - R4
+     - major
+     - rst_n started a 40 us calibration before every bench.
+     - rst_n clears the terms and terms_valid and starts nothing. Writing all four terms sets
+       terms_valid. Writes are ignored while cal_busy is high.
+     - logic testbench (term pattern, rst_n clears the terms); wake and convert load their terms
+       through the term port. The write-during-calibration case is open until the engine exists.
+   * - R5
+     - major
+     - pd in the middle of a calibration leaves rail-bound terms with terms_valid set, or drops
+       the calibration unannounced.
+     - Calibration works in scratch registers, commits all four terms at its end, and pd or
+       rst_n abort it with cal_aborted set.
+     - Open: comes with the calibration engine.
+   * - R6
+     - major
+     - pd reached the analog blocks only through clocked flops, so a host that stops the clock
+       never powers down.
+     - pd acts asynchronously (pd_a, samp low, latch held) and releases through two flops.
+     - logic testbench (pd with the clock stopped); wake bench stops the clock in power-down at
+       every corner, pd_current at ff_hot.
+   * - R7
+     - minor
+     - A 16 mV comparator offset pushes a calibration null onto calDAC code 0 with no flag.
+     - Offset budget 3 sigma under 8 mV; a null on code 0 or 63 commits nothing and sets
+       cal_saturated.
+     - offset bench (comparator_offset, sigma 1.94 mV at tt over 20 seeds). The rail case of the
+       engine is open.
+   * - R8
+     - minor
+     - The LSB was written with 1024 instead of 1040, and the noise budget carried the sampler
+       2 dB better than its row.
+     - LSB = 2 VREF eta / 1040 everywhere; gain error reported, not trimmed.
+     - convert bench prints eta, lsb_mv and full_scale_v; thd row. The sndr row is open.
+   * - R9
+     - minor
+     - Whole-converter runs at a 15-minute ceiling would take 40 to 75 minutes of CI.
+     - Per-run targets: 5 minutes at tt for a whole-converter run.
+     - The CPU time of every bench is in the README.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Status and fix
+     - Covered by
+   * - S1
+     - major
+     - No transistor run turns the top-plate reset on or measures a calibration null. A weak or
+       undriven reset leaves a residue of a near-full-scale conversion that pushes the null past
+       the calDAC range or differs between the AB and BA measurements.
+     - Not built yet. The reset switch was sized so that it settles a top plate from 1.48 V or
+       0.32 V to within 0.1 mV of VREF in one clock at ss_cold (a block run, not a committed
+       bench).
+     - Open: a whole-converter run of one AB/BA pair for bit 9 after a near-full-scale
+       conversion, at every corner, against the model, comes with the calibration engine.
+   * - S2
+     - major
+     - A comparator with 5 mV of offset sigma passes every row, yet a 2.5-sigma part cannot be
+       calibrated, because each null sits at 1 LSB plus capacitor error plus offset.
+     - Not built yet. The measured offset sigma is 1.94 mV at tt (3 sigma 5.8 mV), well inside
+       the range.
+     - Open: the linearity calibrations will run with +-3 sigma comparator offset and reset
+       injection of the same corner, failing on cal_saturated.
+   * - S3
+     - major
+     - With the reset PMOS n-wells on VREF, top plates at up to 1.48 V, or an input beyond full
+       scale in track, forward-bias the drain junction into VREF and the substrate.
+     - Fixed: the reset PMOS n-wells are on VDDA.
+     - Open: a convert case at 1.0 V common mode near full scale and one in overload.
+   * - S4
+     - major
+     - pd within a few hundred picoseconds of the commit edge loads some term bits and not
+       others, and terms_valid stays high.
+     - Not built yet. Rule for the engine: raw pd gates only the analog controls; the sequencer
+       sees pd through its synchroniser, and a calibration commits only after synchronised pd
+       has stayed low for three clocks after the last comparator decision.
+     - Open: comes with the calibration engine.
+
+Review of the plan as built
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Status and fix
+     - Covered by
+   * - N1
+     - major
+     - The full scale is short of 2 V by construction. With 68 fF of top-plate parasitics (eta
+       0.95) and a 12 mV offset, the 0.9 V-peak sine clips and SNDR drops to about 56 dB.
+     - The convert bench measures eta = 0.964 and a 1.898 V full scale at tt, so the margin over
+       the 0.9 V peak is 49 mV a side. The offset sigma is 1.94 mV, not the 5.5 mV assumed. The
+       shortfall from 2 V is reported as gain error, as the plan says.
+     - convert bench (eta, full_scale_v) at every corner. The clip margin at the worst seed comes
+       with the sndr row (open).
+   * - N2
+     - major
+     - The IBIAS pin is clamped to VSSA in power-down, so a host bias that keeps flowing goes to
+       ground.
+     - The host's bias is not a macro supply and is switched off by the host in power-down, as
+       the plan says. The benches now feed IBIAS from its own host supply, so that no bias
+       current is counted as VDDA current.
+     - wake bench (pd_current, VDDA and VREF only).
+   * - N3
+     - major
+     - With its n-well on VDDA, the lvt reset PMOS gains 0.16 to 0.25 V of body effect and has
+       little overdrive at 1.0 V.
+     - Measured on the block, the 5/0.35 device settles 1.48 V and 0.32 V to VREF within 0.1 mV
+       in one clock at ss_cold. The crossing at 1.98 V and -40 C was not run.
+     - Open: the reset run of S1, and the crossing run.
+   * - N4
+     - minor
+     - A term written in the middle of a conversion changes the correction between bit
+       decisions, so the code belongs to neither set of terms.
+     - Fixed: a conversion copies the terms at its sampling edge.
+     - logic testbench (term written mid-conversion).
+   * - N5
+     - minor
+     - Without a calibration engine, cal_saturated can be cleared only by rst_n, which also
+       erases the terms.
+     - Fixed: a term write clears it too.
+     - logic testbench.
+   * - N6
+     - minor
+     - A SUB header of 1.2 kohm against a 20 kohm string gives 0.85 LSB of DNL at every 16th
+       code.
+     - Already handled: the SUB string is 171 kohm and its header about 0.4 kohm at ss_cold.
+     - sub_string_levels row (0.033 LSB at ss_cold).
+   * - N7
+     - minor
+     - Verilator is two-state, so an unknown at reset or pd release cannot show in the ngspice
+       run, and the Icarus stall was not explained.
+     - The Icarus reset test fails on any unknown output, and Verilator's lint runs with -Wall
+       in the tests and is clean. The cause of the stall remains unknown.
+     - reset_test row; make lint.
+   * - N8
+     - minor
+     - The unit is 19.8 fF, not 18 fF, so drive and settling estimates are 10% low.
+     - Already handled: every settling and current figure comes from simulation with the kit's
+       model.
+     - settle and wake benches.

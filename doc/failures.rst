@@ -1,0 +1,86 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and its fix. They are in the order they were met.
+
+Sequencer in ngspice
+--------------------
+
+Icarus through d_cosim stopped advancing
+  The first wake run was stopped by its 30-minute time-out with no time point past the start,
+  and a 50 ns run of the sequencer alone, with resistors as loads, never finished either. A
+  flip-flop or the correction adder alone ran through ivlng in milliseconds, and the full
+  sequencer ran normally in Icarus on its own. Removing the correction adder's use inside the
+  sequencer made the hang go away, but rewriting it without unpacked arrays or generate loops
+  did not. The cause inside ivlng was not found. The sequencer now runs through Verilator
+  (vlnggen), which takes the same sources and runs the 11 us wake sequence with the whole
+  converter. Icarus still runs the logic testbench and the reset test.
+
+Whole-converter run too slow
+  With Verilator the wake run at tt finished but took 10.5 minutes of CPU with a 1 ns print step
+  and the default sparse solver, against the 5-minute target. The KLU solver is now set in the
+  whole-converter decks.
+
+Comparator
+----------
+
+Latch hysteresis
+  The first SR latch was two NAND gates hung directly on the StrongARM outputs. Their load
+  depends on the held state, so decisions near the threshold followed the previous decision.
+  The latch outputs are now buffered by minimum inverters into a NOR latch, and decisions are
+  monotonic in the input.
+
+False offset from the integration method
+  With trapezoidal integration, or a 1 ns step at ff_hot, the offset bench saw decisions flip at
+  inputs of a few millivolts and reported -2.3 mV at ff_hot. The offset deck uses Gear
+  integration with a 0.5 ns step, which agrees with a 0.1 ns reference run.
+
+Preamp noise over budget
+  The first preamp had about 600 MHz of bandwidth and 283 uV of input-referred noise (an estimate
+  from .noise). Two opposed 20 fF MIM capacitors between the outputs set the time constant to
+  about 2 ns, and the estimate fell to 121 uV at tt. Settling into the array stays within 2 uV
+  after 28 ns.
+
+Latch leakage in power-down
+  The latch's static gates with 0.15 um PMOS devices leaked 0.36 uA at ff_hot. At L = 0.35 um the
+  three comparator blocks together leak about 1 nA.
+
+Preamp enable too early
+  The first enable delay after samp falls was 0.45 ns, too short to be sure that the sampler had
+  opened before the input pair turned on. A weak long-channel middle stage with a MOS capacitor
+  gives 3 to 4.25 ns.
+
+Strings and drivers
+-------------------
+
+Binary-tree selectors missed settling
+  The first selectors were binary trees of transmission gates. The 63 closed gates on each side
+  hung about 2 pF on the calDAC string, and the worst step (31 to 32) was still 0.145 LSB off
+  after 28 ns. Two levels of one-hot gates, with small leaf gates, bring it to 0.016 LSB at tt.
+
+Integration error in the settle bench
+  At the default reltol the bench saw 0.24 LSB of error on bit 9 from integration alone (0.1 LSB
+  of bit 9 is 0.2 mV). The settle deck sets reltol = 1e-4.
+
+False power-down reading
+  The tree selectors discharged slowly after PD rose, and the power-down window caught 0.33 uA of
+  that. With the one-hot selectors the reading is 0.004 uA.
+
+Sampler
+-------
+
+THD bench with the preamp switching on
+  With the preamp enabled after the sampling edge, the held differential voltage read -46 dBc,
+  because the input pair takes a charge that depends on the held input. In a conversion that
+  charge returns at balance, where both devices carry half the tail, and the charge bench checks
+  that the residue stays under 0.25 LSB. The THD bench therefore keeps the preamp parked (its
+  samp input high, both input devices off) as the load, and measures the sampled charge alone.
+
+Top-plate reset at ss_cold
+  A 4 um reset PMOS left the N top plate 0.078 mV short of VREF after one clock at ss_cold,
+  too close to the 0.1 mV bound. It is 5 um wide now.
+
+Bench run time
+  The THD and charge decks first ran about 150,000 time points, because ngspice caps the step at
+  the print step. Larger print steps and the KLU solver halved the run time with the same
+  figures.
