@@ -4,7 +4,7 @@ PYTHON   ?= python3
 CORNER   ?= tt
 CONFIG   := signoff/newt.toml
 RTL      := rtl/newt_seq.sv rtl/newt_terms.sv rtl/newt_correct.sv
-BENCHES  := wake convert thd charge offset settle
+BENCHES  := wake convert overload thd charge offset settle
 
 .PHONY: all deps rtl benches test lint logic reset unit signoff $(BENCHES) clean
 

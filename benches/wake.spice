@@ -13,7 +13,7 @@ VSSD VSSD 0 0
 
 * host bias from its own supply: 10 uA in parallel with 10 Mohm, off while pd is high
 VHOST vhost 0 1.8
-IBIAS_SRC vhost IBIAS PWL(0 10u 6.5050u 10u 6.5060u 0 7.6300u 0 7.6310u 10u)
+IBIAS_SRC vhost IBIAS PWL(0 10u 5.5050u 10u 5.5060u 0 6.6300u 0 6.6310u 10u)
 RBIAS_SRC vhost IBIAS 10Meg
 
 * differential DC input through 50 ohm a side
@@ -51,11 +51,11 @@ ARESULT [dvalid q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] [dvalid_a q9_a q8_a q7_a q6_a q5_
 
 .control
 save i(VDDA_SRC) i(VREF_SRC) i(VDDD_SRC) dvalid_a q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a
-tran 1n 10.9u
+tran 1n 9.9u 0 5n
 let isupply = -i(VDDA_SRC) - i(VREF_SRC)
 let iactive = isupply - i(VDDD_SRC)
-meas tran pd_current avg isupply from=7.0u to=7.55u
-meas tran active_current avg iactive from=1.75u to=5.75u
+meas tran pd_current avg isupply from=6.0u to=6.55u
+meas tran active_current avg iactive from=1.3u to=5.3u
 let pd_current_ua = pd_current * 1e6
 let active_current_ua = active_current * 1e6
 echo "pd_current_ua = $&pd_current_ua"

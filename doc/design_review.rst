@@ -83,7 +83,8 @@ First review of the plan
      - minor
      - Whole-converter runs at a 15-minute ceiling would take 40 to 75 minutes of CI.
      - Per-run targets: 5 minutes at tt for a whole-converter run.
-     - The CPU time of every bench is in the README.
+     - The CPU time of every bench is in the README. A whole-converter run takes about 6 minutes
+       at tt, over the 5-minute target.
 
 Second review of the plan
 -------------------------
@@ -120,7 +121,9 @@ Second review of the plan
      - With the reset PMOS n-wells on VREF, top plates at up to 1.48 V, or an input beyond full
        scale in track, forward-bias the drain junction into VREF and the substrate.
      - Fixed: the reset PMOS n-wells are on VDDA.
-     - Open: a convert case at 1.0 V common mode near full scale and one in overload.
+     - overload bench at every corner: at 1.0 V common mode, +-1.4 V gives codes 1023 and 0,
+       +-0.1 V reads the same code before and after, and +-0.88 V lies on the line (rows
+       overload_high, overload_low, overload_recovery and near_full_scale).
    * - S4
      - major
      - pd within a few hundred picoseconds of the commit edge loads some term bits and not

@@ -21,6 +21,17 @@ Whole-converter run too slow
   and the default sparse solver, against the 5-minute target. The KLU solver is now set in the
   whole-converter decks.
 
+Power-down current at ff_hot
+  The first wake run at ff_hot drew 5.1 uA from VDDA and VREF in power-down, against the 3 uA
+  limit. A static run of the blocks, each on its own supply, put 2.5 uA in the sampler and
+  2.4 uA in the string decoders and driver pre-drivers. In the sampler, the lvt PMOS that
+  connects the boost capacitor to the switch gate leaked 1.2 uA a side at Vgs = 0, through the
+  gate discharge path. The decoders and pre-drivers were 0.15 um standard-Vt devices. The boost
+  PMOS is now standard Vt (it still has 1.6 V of gate drive when it turns on) and the logic
+  devices of the strings and drivers are 0.35 um long. The same static run then reads about
+  5 nA in all. Settling (0.036 LSB at ss_cold) and THD (-100 dBc at ss_cold) were run again
+  after the change.
+
 Comparator
 ----------
 

@@ -1,10 +1,8 @@
-"""Convert bench: the whole converter on transistors converts eight DC inputs with terms loaded."""
+"""Convert and overload benches: the whole converter on transistors converts DC inputs with terms loaded."""
 
 import os
 import subprocess
 import sys
-
-import numpy as np
 
 from meas import hostvec
 from meas.codes import read_codes_file
@@ -20,7 +18,11 @@ SETTLE_BEFORE_SAMPLE = 300e-9
 # codes end in SUB 2, 15, 13 and 1 (the levels next to a carry into bit 4)
 INPUTS = [-0.75, -0.1, -34.5 * LSB_NOMINAL, -15.5 * LSB_NOMINAL,
           18.5 * LSB_NOMINAL, 46.5 * LSB_NOMINAL, 0.1, 0.75]
-FIRST_CONVERSION = 1
+FIRST_CONVERSION = 0
+
+# At 1.0 V common mode: +-0.1 V before and after an input beyond full scale (each side 0.3 V
+# to 1.7 V), then +-0.88 V, near full scale
+OVERLOAD_INPUTS = [0.1, 1.4, 0.1, -0.1, -1.4, -0.1, 0.88, -0.88]
 
 
 def input_schedule(inputs=INPUTS):
@@ -44,7 +46,7 @@ def pwl(schedule, common, sign, edge=2e-9):
     return "PWL(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, root, vectors, stop_time, schedule):
+def deck(header, netlist, root, vectors, stop_time, schedule, common):
     return f"""NEWT convert bench: eight DC inputs through the whole converter
 .include {header}
 .include {netlist}
@@ -62,8 +64,8 @@ VHOST vhost 0 1.8
 IBIAS_SRC vhost IBIAS 10u
 RBIAS_SRC vhost IBIAS 10Meg
 
-VINP_SRC vinp_s 0 {pwl(schedule, 0.9, +1)}
-VINN_SRC vinn_s 0 {pwl(schedule, 0.9, -1)}
+VINP_SRC vinp_s 0 {pwl(schedule, common, +1)}
+VINN_SRC vinn_s 0 {pwl(schedule, common, -1)}
 RINP vinp_s VINP 50
 RINN vinn_s VINN 50
 
@@ -90,7 +92,7 @@ ARESULT [dvalid q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] [dvalid_a q9_a q8_a q7_a q6_a q5_
 
 .control
 save dvalid_a q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a
-tran 1n {stop_time:.6e}
+tran 1n {stop_time:.6e} 0 5n
 linearize dvalid_a q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a
 set wr_singlescale
 set wr_vecnames
@@ -142,7 +144,33 @@ def figures(inputs, codes, vref, terms=hostvec.BENCH_TERMS):
     return lines
 
 
-def main():
+def overload_figures(inputs, codes, vref, terms=hostvec.BENCH_TERMS):
+    """Codes beyond full scale, recovery after them, and the line through the in-range inputs."""
+    if inputs != OVERLOAD_INPUTS:
+        raise ValueError("overload figures need the overload inputs")
+    recovery = max(abs(codes[2] - codes[0]), abs(codes[5] - codes[3]))
+    in_range = [0, 3, 6, 7]
+    values = [corrected_value(codes[index], terms) for index in in_range]
+    residues = best_line([inputs[index] for index in in_range], values)[2]
+    return [f"overload_high_code = {codes[1]}",
+            f"overload_low_code = {codes[4]}",
+            f"recovery_lsb = {recovery}",
+            f"near_full_scale_codes_lsb = {abs(worst(residues)):.4f}",
+            f"full_scale_high_code = {codes[6]}",
+            f"full_scale_low_code = {codes[7]}"]
+
+
+CASES = {
+    "convert": (INPUTS, 0.9, figures),
+    "overload": (OVERLOAD_INPUTS, 1.0, overload_figures),
+}
+
+
+def main(argv):
+    case = argv[1] if len(argv) > 1 else "convert"
+    if case not in CASES or len(argv) > 2:
+        sys.exit(f"usage: python3 -m meas.convert [{'|'.join(CASES)}]")
+    inputs, common, make_figures = CASES[case]
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -152,16 +180,16 @@ def main():
     root = os.getcwd()
 
     sequence = hostvec.start(hostvec.HostSequence())
-    stop_time = FIRST_SAMPLE + (FIRST_CONVERSION + len(INPUTS) - 1) * 16 * PERIOD + SAMPLE_TO_CODE + 50e-9
+    stop_time = FIRST_SAMPLE + (FIRST_CONVERSION + len(inputs) - 1) * 16 * PERIOD + SAMPLE_TO_CODE + 50e-9
     sequence.run(int(stop_time / PERIOD) + 2 - 8)
     vectors = os.path.join(folder, "convert_host.vec")
     with open(vectors, "w", encoding="utf-8") as handle:
         handle.write(sequence.vectors())
 
-    schedule = input_schedule()
+    schedule = input_schedule(inputs)
     path = os.path.join(folder, "convert.spice")
     with open(path, "w", encoding="utf-8") as handle:
-        handle.write(deck(header, netlist, root, vectors, stop_time, schedule))
+        handle.write(deck(header, netlist, root, vectors, stop_time, schedule, common))
     with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
@@ -175,9 +203,9 @@ def main():
     codes = assign_codes(read_codes_file(os.path.join(folder, "codes.txt")), schedule)
     for index, code in enumerate(codes, 1):
         print(f"code{index} = {code}")
-    for line in figures([value for _, value in schedule], codes, float(vref)):
+    for line in make_figures([value for _, value in schedule], codes, float(vref)):
         print(line)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

@@ -82,7 +82,7 @@ def start(sequence, terms=BENCH_TERMS):
     return sequence
 
 
-def wake_sequence(conversions_before=6, pd_seconds=1.0e-6, conversions_after=3):
+def wake_sequence(conversions_before=5, pd_seconds=1.0e-6, conversions_after=3):
     """Terms, conversions, pd with the clock stopped, release, conversions."""
     sequence = start(HostSequence())
     sequence.run(16 * conversions_before)

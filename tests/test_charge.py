@@ -1,13 +1,9 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from meas import charge
+from postrun import run_post
 
-ROOT = Path(__file__).resolve().parents[1]
 LSB = charge.LSB_V
 NOMINAL = np.array([-0.9, -0.7, -0.5, -0.3, -0.1, 0.0, 0.1, 0.3, 0.5, 0.7, 0.9])
 OFFSETS = {0.1: 0.4, 0.3: -0.4, 0.5: -0.4, 0.7: 0.4, 0.9: 0.0}
@@ -29,16 +25,6 @@ def write_table(directory, vin, code, vdiff):
     rows = np.column_stack([np.arange(len(vin)), vin, code, vdiff])
     np.savetxt(path, rows, header="number vin code vdiff", comments="")
     return path
-
-
-def run_post(directory):
-    return subprocess.run(
-        [sys.executable, "-m", "meas.charge"],
-        cwd=ROOT,
-        env={"SIGNOFF_DIR": str(directory), "PATH": "/usr/bin:/bin"},
-        capture_output=True,
-        text=True,
-    )
 
 
 def test_straight_line_has_no_residue():
@@ -72,7 +58,7 @@ def test_post_prints_figures(tmp_path):
     vdiff = nulled(vin, code)
     vdiff[3] -= 0.4 * LSB
     write_table(tmp_path, vin, code, vdiff)
-    result = run_post(tmp_path)
+    result = run_post("meas.charge", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert 0.2 < float(figures["residue_lsb"]) < 0.4
@@ -82,14 +68,14 @@ def test_post_prints_figures(tmp_path):
 def test_post_prints_dac_step(tmp_path):
     vin, code = sweep()
     write_table(tmp_path, vin, code, nulled(vin, code, step=0.97 * LSB))
-    result = run_post(tmp_path)
+    result = run_post("meas.charge", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(figures["dac_step_lsb"]) == pytest.approx(0.97, abs=1e-3)
 
 
 def test_missing_file_fails(tmp_path):
-    result = run_post(tmp_path)
+    result = run_post("meas.charge", tmp_path)
     assert result.returncode != 0
     assert "residue_lsb" not in result.stdout
 
@@ -99,9 +85,9 @@ def test_garbled_table_fails(tmp_path):
     vdiff = nulled(vin, code)
     vdiff[2] = np.nan
     write_table(tmp_path, vin, code, vdiff)
-    assert run_post(tmp_path).returncode != 0
+    assert run_post("meas.charge", tmp_path).returncode != 0
     (tmp_path / "residual.txt").write_text("number vin vdiff\n0 0.1 0.0\n")
-    assert run_post(tmp_path).returncode != 0
+    assert run_post("meas.charge", tmp_path).returncode != 0
 
 
 def test_collinear_codes_fail():

@@ -1,13 +1,14 @@
 import pytest
 
-from meas.convert import SAMPLE_TO_CODE, assign_codes, corrected_value, figures, input_schedule
+from meas.convert import (FIRST_CONVERSION, INPUTS, OVERLOAD_INPUTS, SAMPLE_TO_CODE, assign_codes,
+                          corrected_value, figures, input_schedule, overload_figures)
 
 
 def test_each_input_gets_the_conversion_that_sampled_it():
     schedule = [(0.0, -0.5), (1.7e-6, 0.0), (2.7e-6, 0.5)]
     samples = [0.6e-6, 1.6e-6, 2.6e-6, 3.6e-6]
     codes = [(100 + index, sample + SAMPLE_TO_CODE) for index, sample in enumerate(samples)]
-    assert assign_codes(codes, schedule) == [101, 102, 103]
+    assert assign_codes(codes, schedule) == [100 + FIRST_CONVERSION, 102, 103]
 
 
 def test_missing_conversion_fails():
@@ -58,3 +59,24 @@ def test_terms_applied_show_as_a_straight_line():
     lines = dict(line.split(" = ") for line in figures(inputs, codes, 1.0, terms))
     assert float(lines["inl8_lsb"]) < 0.6
     assert float(lines["inl8_raw_lsb"]) > 1.0
+
+
+def test_overload_figures():
+    codes = [566, 1023, 567, 457, 0, 457, 987, 36]
+    lines = dict(line.split(" = ") for line in overload_figures(OVERLOAD_INPUTS, codes, 1.0, (0, 0, 0, 0)))
+    assert lines["overload_high_code"] == "1023"
+    assert lines["overload_low_code"] == "0"
+    assert lines["recovery_lsb"] == "1"
+    assert float(lines["near_full_scale_codes_lsb"]) < 1.0
+
+
+def test_overload_recovery_is_the_worse_side_in_both_orders():
+    codes = [566, 1023, 566, 457, 0, 461, 987, 36]
+    assert "recovery_lsb = 4" in overload_figures(OVERLOAD_INPUTS, codes, 1.0)
+    codes = [566, 1023, 570, 457, 0, 457, 987, 36]
+    assert "recovery_lsb = 4" in overload_figures(OVERLOAD_INPUTS, codes, 1.0)
+
+
+def test_overload_figures_need_their_inputs():
+    with pytest.raises(ValueError):
+        overload_figures(INPUTS, [0] * 8, 1.0)

@@ -1,13 +1,9 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from meas import thd
+from postrun import run_post
 
-ROOT = Path(__file__).resolve().parents[1]
 COUNT = 64
 CYCLES = 31
 
@@ -26,16 +22,6 @@ def write_held(directory, samples):
     path = directory / "held.txt"
     np.savetxt(path, np.column_stack([np.arange(len(samples)), samples]))
     return path
-
-
-def run_post(directory):
-    return subprocess.run(
-        [sys.executable, "-m", "meas.thd"],
-        cwd=ROOT,
-        env={"SIGNOFF_DIR": str(directory), "PATH": "/usr/bin:/bin"},
-        capture_output=True,
-        text=True,
-    )
 
 
 def test_known_harmonics():
@@ -60,7 +46,7 @@ def test_folded_tenth_harmonic_counts():
 
 def test_post_prints_figures(tmp_path):
     write_held(tmp_path, held_sine(hd3_dbc=-72))
-    result = run_post(tmp_path)
+    result = run_post("meas.thd", tmp_path)
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(printed["thd_dbc"]) == pytest.approx(-72, abs=0.01)
@@ -68,23 +54,23 @@ def test_post_prints_figures(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    result = run_post(tmp_path)
+    result = run_post("meas.thd", tmp_path)
     assert result.returncode != 0
     assert "thd_dbc" not in result.stdout
 
 
 def test_short_record_fails(tmp_path):
     write_held(tmp_path, held_sine()[:40])
-    assert run_post(tmp_path).returncode != 0
+    assert run_post("meas.thd", tmp_path).returncode != 0
 
 
 def test_garbled_values_fail(tmp_path):
     samples = held_sine()
     samples[5] = np.nan
     write_held(tmp_path, samples)
-    assert run_post(tmp_path).returncode != 0
+    assert run_post("meas.thd", tmp_path).returncode != 0
     (tmp_path / "held.txt").write_text("no samples here\n")
-    assert run_post(tmp_path).returncode != 0
+    assert run_post("meas.thd", tmp_path).returncode != 0
 
 
 def test_wrong_fundamental_fails():

@@ -52,7 +52,7 @@ make convert    # builds the sequencer and runs the whole converter on eight DC 
 make test       # unit tests of the measurement code, lint, logic testbench and reset test
 ```
 
-`make BENCH CORNER=ss_cold` runs any bench (wake, convert, thd, charge, offset, settle) at one
+`make BENCH CORNER=ss_cold` runs any bench (wake, convert, overload, thd, charge, offset, settle) at one
 corner, and `make signoff` runs the whole sign-off. `.ci/run` builds everything from source,
 runs `make test`, then `signoff run` on every configuration in signoff/ and fails on SIGNOFF FAIL.
 What is not met or not built yet is listed, with its reason, in signoff/pending.
@@ -74,8 +74,9 @@ What is not met or not built yet is listed, with its reason, in signoff/pending.
 
 | Bench | What it runs | CPU of one run at tt |
 |---|---|---|
-| wake | whole converter: terms written, six conversions, pd for 1 us with the clock stopped, release | see below |
-| convert | whole converter: eight DC inputs, one conversion each, terms loaded | see below |
+| wake | whole converter: terms written, five conversions, pd for 1 us with the clock stopped, release | 372 s |
+| convert | whole converter: eight DC inputs, one conversion each, terms loaded | 361 s |
+| overload | whole converter at 1.0 V common mode: +-0.1 V around inputs of +-1.4 V, then +-0.88 V | 350 s (ss_hot) |
 | thd | sampler, both arrays, drivers, strings and the parked preamp: 64 held samples | 230 s |
 | charge | sampler, arrays, drivers, strings and the real preamp: 11 inputs, each brought to balance | 83 s |
 | offset | preamp and latch on the arrays: binary search at 0.9 V and 1.0 V common mode, .noise | 32 s |
