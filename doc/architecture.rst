@@ -25,7 +25,7 @@ Signal path
                      SUB unit  <- 4-bit res_high_po string <-----------+        |
                      CAL unit  <- 6-bit res_high_po calDAC string <-------------+
 
-Each side has one array of 65 cap_mim_m3_1 units of 3 x 3 um (about 18 fF): 32, 16, 8, 4, 2
+Each side has one array of 65 cap_mim_m3_1 units of 3 x 3 um (about 20 fF): 32, 16, 8, 4, 2
 and 1 units for bits 9 to 4, one unit driven by the SUB string and one by the calDAC string.
 Every unit is its own instance, so every unit draws its own mismatch. The MIM top plate is the
 comparator node and the bottom plates are driven.

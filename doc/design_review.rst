@@ -44,7 +44,7 @@ First review of the plan
        model and transistor codes differ by 13 to 19 LSB at +0.8 V.
      - Weights and eta will come from small-signal transfers of the whole top-plate node.
      - Open: model_agreement comes with the model. The convert bench already measures eta on
-       the whole converter (0.964 at tt).
+       the whole converter (0.961 at tt).
    * - R4
      - major
      - rst_n started a 40 us calibration before every bench.
@@ -83,8 +83,8 @@ First review of the plan
      - minor
      - Whole-converter runs at a 15-minute ceiling would take 40 to 75 minutes of CI.
      - Per-run targets: 5 minutes at tt for a whole-converter run.
-     - The CPU time of every bench is in the README. A whole-converter run takes about 6 minutes
-       at tt, over the 5-minute target.
+     - The run time of every bench is in the README. A whole-converter run took 303 to 333 s at
+       tt in CI, at the 5-minute target or just over it.
 
 Second review of the plan
 -------------------------
@@ -149,8 +149,8 @@ Review of the plan as built
      - major
      - The full scale is short of 2 V by construction. With 68 fF of top-plate parasitics (eta
        0.95) and a 12 mV offset, the 0.9 V-peak sine clips and SNDR drops to about 56 dB.
-     - The convert bench measures eta = 0.964 and a 1.898 V full scale at tt, so the margin over
-       the 0.9 V peak is 49 mV a side. The offset sigma is 1.94 mV, not the 5.5 mV assumed. The
+     - The convert bench measures eta = 0.961 and a 1.892 V full scale at tt, and 0.954 and
+       1.879 V at ff_hot, so the margin over the 0.9 V peak is at least 39 mV a side. The offset sigma is 1.94 mV, not the 5.5 mV assumed. The
        shortfall from 2 V is reported as gain error, as the plan says.
      - convert bench (eta, full_scale_v) at every corner. The clip margin at the worst seed comes
        with the sndr row (open).

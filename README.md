@@ -20,24 +20,28 @@ reference, a 10 uA bias current and a 16 MHz clock from the host.
 
 ## Results
 
-Every figure below comes from a schematic simulation of this revision in ngspice, with every
-analog block on transistors, the kit's junction areas and estimated wire loads. Nothing is drawn
-or extracted yet, and the real-number model does not exist yet. The run column names the make
-target (one bench at one corner); the whole set runs in CI through `signoff run`.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 1495ef6, whose
+`signoff run signoff/newt.toml` ended SIGNOFF OPEN (every failing item is on the pending list).
+All are schematic simulations in ngspice with every analog block on transistors, the kit's
+junction areas and estimated wire loads. Nothing is drawn or extracted yet, and the real-number
+model does not exist yet, so the rows that the specification judges on the model are not
+measured.
 
-| Figure | Limit | Result | Corner | Run |
-|---|---|---|---|---|
-| Wake-up, pd release to the first settled code | at most 2 us (stretch 1.5) | 1.09 us | all four | `make wake CORNER=...` |
-| Power-down current, VDDA and VREF | at most 3 uA | see below | ff_hot | `make wake CORNER=ff_hot` |
-| Active current, VDDA, VREF and boundary cells | at most 700 uA | see below | tt | `make wake` |
-| Sampler THD, 0.9 V peak, 484 kHz | at most -66 dBc | -107.9 dBc (worst -93.7 at ss_cold) | all four | `make thd CORNER=...` |
-| Eight DC codes against their best line, terms loaded | at most 1 LSB | see below | tt | `make convert` |
-| Sampling-charge residue (own row) | at most 0.25 LSB | 0.036 LSB (worst of four) | all four | `make charge CORNER=...` |
-| String and driver settling in 28 ns (own row) | at most 0.1 LSB | 0.036 LSB (worst, ss_cold) | all four | `make settle CORNER=...` |
-| Comparator offset, sigma of 20 seeds | reported | 1.94 mV | tt | `signoff sim signoff/newt.toml offset --samples 20` |
-| Comparator noise, estimate from .noise | at most 250 uV (own row) | 121 uV | tt | `make offset` |
-| eta and full scale | reported | see below | tt | `make convert` |
-| DNL, INL, SNDR after calibration | plan: model | not built | | |
+| Figure | Limit | Result | Corners |
+|---|---|---|---|
+| Wake-up, pd release to the first code within 1 LSB | at most 2 us (stretch 1.5) | 1.09 us | all four |
+| Power-down current, VDDA and VREF | at most 3 uA | 0.0095 uA | ff_hot |
+| Active current, VDDA, VREF and boundary cells | at most 700 uA | 52.7 uA (logic not counted yet) | tt |
+| Sampler THD, 0.9 V peak, 484 kHz | at most -66 dBc | -100.3 dBc worst (ss_cold), -102.5 at tt | all four |
+| Eight DC codes against their best line, terms loaded | at most 1 LSB | 0.68 LSB at tt | tt |
+| The same with mismatch, two seeds a corner | at most 1 LSB | 0.68 LSB worst (tt, seed 2) | all four |
+| Codes at +-1.4 V, 1.0 V common mode | 1023 and 0 | 1023 and 0, no change of the next code | all four |
+| Comparator offset, sigma of 20 seeds | reported | 1.94 mV | tt |
+| Comparator noise, input referred, estimate from .noise | at most 250 uV (own row) | 121 uV at tt, 166 uV at ff_hot | all four |
+| Sampling-charge residue | at most 0.25 LSB (own row) | 0.032 LSB worst | all four |
+| String and driver settling in 28 ns | at most 0.1 LSB (own row) | 0.036 LSB worst (ss_cold) | all four |
+| eta and full scale, from the convert bench's best line | reported | 0.961 and 1.892 V at tt, 0.954 and 1.879 V at ff_hot | all four |
+| DNL, INL and SNDR after calibration, model agreement | see the specification | not measured: the model is not built | |
 
 ## Getting started
 
@@ -72,15 +76,18 @@ What is not met or not built yet is listed, with its reason, in signoff/pending.
 
 ## Benches
 
-| Bench | What it runs | CPU of one run at tt |
+| Bench | What it runs | Run time at tt |
 |---|---|---|
-| wake | whole converter: terms written, five conversions, pd for 1 us with the clock stopped, release | 372 s |
-| convert | whole converter: eight DC inputs, one conversion each, terms loaded | 361 s |
-| overload | whole converter at 1.0 V common mode: +-0.1 V around inputs of +-1.4 V, then +-0.88 V | 350 s (ss_hot) |
-| thd | sampler, both arrays, drivers, strings and the parked preamp: 64 held samples | 230 s |
-| charge | sampler, arrays, drivers, strings and the real preamp: 11 inputs, each brought to balance | 83 s |
-| offset | preamp and latch on the arrays: binary search at 0.9 V and 1.0 V common mode, .noise | 32 s |
-| settle | strings, selectors, drivers and unit loads: 45 code steps | 110 s |
+| wake | whole converter: terms written, five conversions, pd for 1 us with the clock stopped, release | 306 s |
+| convert | whole converter: eight DC inputs, one conversion each, terms loaded | 303 s |
+| overload | whole converter at 1.0 V common mode: +-0.1 V around inputs of +-1.4 V, then +-0.88 V | 333 s |
+| thd | sampler, both arrays, drivers, strings and the parked preamp: 64 held samples | 253 s |
+| charge | sampler, arrays, drivers, strings and the real preamp: 11 inputs, each brought to balance | 81 s |
+| offset | preamp and latch on the arrays: binary search at 0.9 V and 1.0 V common mode, .noise | 26 s |
+| settle | strings, selectors, drivers and unit loads: 45 code steps | 119 s |
+
+The run times are wall times of single-threaded ngspice runs in that CI run, with eight runs
+sharing eight cores. The whole CI run took about 20 minutes.
 
 The convert bench loads nonzero terms (3, -2, 5, -6 quarter LSB for bits 6 to 9) through the term
 port. The array on the schematic has no weight error, so those terms bend the raw codes by up to
