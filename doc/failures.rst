@@ -22,7 +22,7 @@ Whole-converter run too slow
   the KLU solver and let the time step grow to 5 ns between edges (the same codes as at 1 ns),
   and each drops one conversion that measured nothing. A run now takes about 5 minutes at tt
   (303 to 333 s in CI). Most of the time goes into the two strings' selectors and decoders,
-  about 700 of the 950 transistors.
+  about 570 of the 810 transistors.
 
 Power-down current at ff_hot
   The first wake run at ff_hot drew 5.1 uA from VDDA and VREF in power-down, against the 3 uA
