@@ -167,5 +167,5 @@ Changes from the plan
 - The string selectors are two levels of one-hot transmission gates instead of binary trees,
   because a tree hung about 2 pF of closed gates on the calDAC string and missed 28 ns settling.
 - In ngspice the sequencer runs through Verilator instead of Icarus. Icarus through d_cosim
-  (ivlng) stopped advancing at the first time step with this sequencer. Icarus still runs the
-  logic testbench and the reset test.
+  (ivlng) never got past time zero with this sequencer, while its registers were still unknown.
+  Icarus still runs the logic testbench and the reset test.

@@ -192,7 +192,9 @@ Review of the plan as built
      - Verilator is two-state, so an unknown at reset or pd release cannot show in the ngspice
        run, and the Icarus stall was not explained.
      - The Icarus reset test fails on any unknown output, and Verilator's lint runs with -Wall
-       in the tests and is clean. The cause of the stall remains unknown.
+       in the tests and is clean. The stall happens at time zero with every register unknown,
+       before any host pin moves; its cause inside ivlng remains unknown. The host now asserts
+       rst_n with a falling edge in the whole-converter runs.
      - reset_test row; make lint.
    * - N8
      - minor

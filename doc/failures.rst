@@ -8,13 +8,16 @@ Sequencer in ngspice
 
 Icarus through d_cosim stopped advancing
   The first wake run was stopped by its 30-minute time-out with no time point past the start,
-  and a 50 ns run of the sequencer alone, with resistors as loads, never finished either. A
+  and a 1 ns run of the sequencer alone, with resistors as loads, never finished either. The
+  stall happens at time zero, while every register is still unknown: ngspice's main thread stays
+  in ivlng's step() and the Icarus thread waits in its next-advance callback, so the two never
+  agree on the outputs of the first time point. It does not depend on the reset edge. A
   flip-flop or the correction adder alone ran through ivlng in milliseconds, and the full
   sequencer ran normally in Icarus on its own. Removing the correction adder's use inside the
-  sequencer made the hang go away, but rewriting it without unpacked arrays or generate loops
-  did not. The cause inside ivlng was not found. The sequencer now runs through Verilator
-  (vlnggen), which takes the same sources and runs the 11 us wake sequence with the whole
-  converter. Icarus still runs the logic testbench and the reset test.
+  sequencer made the stall go away, but rewriting it without unpacked arrays or generate loops
+  did not. The sequencer now runs through Verilator (vlnggen), which is two-state and starts every
+  register at zero, and runs the whole converter normally. Icarus still runs the logic testbench
+  and the reset test, which fails on any unknown output.
 
 Whole-converter run too slow
   With Verilator the wake run at tt finished but took 10.5 minutes of CPU with a 1 ns print step

@@ -16,7 +16,8 @@ class HostSequence:
     def __init__(self, period=PERIOD):
         self.period = period
         self.time = 0.0
-        self.changes = [(0.0, pin, 0) for pin in PINS]
+        # rst_n starts high so that the reset the host asserts is a real falling edge
+        self.changes = [(0.0, pin, int(pin == "rst_n")) for pin in PINS]
 
     def set(self, **pins):
         """Change host pins SETUP after the present rising edge."""

@@ -1,6 +1,6 @@
 import pytest
 
-from meas.hostvec import PINS, HostSequence, term_byte, wake_sequence
+from meas.hostvec import PINS, HostSequence, start, term_byte, wake_sequence
 
 
 def test_clock_and_term_write():
@@ -41,3 +41,11 @@ def test_term_bytes():
 def test_unknown_pin_fails():
     with pytest.raises(KeyError):
         HostSequence().set(clock=1)
+
+
+def test_reset_is_asserted_with_a_falling_edge():
+    states = start(HostSequence()).states()
+    levels = [state["rst_n"] for _, state in states]
+    assert levels[0] == 1
+    assert 0 in levels
+    assert levels[-1] == 1
