@@ -83,8 +83,8 @@ First review of the plan
      - minor
      - Whole-converter runs at a 15-minute ceiling would take 40 to 75 minutes of CI.
      - Per-run targets: 5 minutes at tt for a whole-converter run.
-     - The run time of every bench is in the README. A whole-converter run took 303 to 333 s at
-       tt in CI, at the 5-minute target or just over it.
+     - The run time of every bench is in the README. A whole-converter run took 288 to 399 s at
+       tt in CI, around the 5-minute target and over it for the convert bench.
 
 Second review of the plan
 -------------------------

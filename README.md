@@ -20,7 +20,7 @@ reference, a 10 uA bias current and a 16 MHz clock from the host.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 1495ef6, whose
+Every figure below comes from one run of `.ci/run` on a clean clone of commit df1e230, whose
 `signoff run signoff/newt.toml` ended SIGNOFF OPEN (every failing item is on the pending list).
 All are schematic simulations in ngspice with every analog block on transistors, the kit's
 junction areas and estimated wire loads. Nothing is drawn or extracted yet, and the real-number
@@ -78,16 +78,17 @@ What is not met or not built yet is listed, with its reason, in signoff/pending.
 
 | Bench | What it runs | Run time at tt |
 |---|---|---|
-| wake | whole converter: terms written, five conversions, pd for 1 us with the clock stopped, release | 306 s |
-| convert | whole converter: eight DC inputs, one conversion each, terms loaded | 303 s |
-| overload | whole converter at 1.0 V common mode: +-0.1 V around inputs of +-1.4 V, then +-0.88 V | 333 s |
+| wake | whole converter: terms written, five conversions, pd for 1 us with the clock stopped, release | 318 s |
+| convert | whole converter: eight DC inputs, one conversion each, terms loaded | 399 s |
+| overload | whole converter at 1.0 V common mode: +-0.1 V around inputs of +-1.4 V, then +-0.88 V | 288 s |
 | thd | sampler, both arrays, drivers, strings and the parked preamp: 64 held samples | 253 s |
 | charge | sampler, arrays, drivers, strings and the real preamp: 11 inputs, each brought to balance | 81 s |
 | offset | preamp and latch on the arrays: binary search at 0.9 V and 1.0 V common mode, .noise | 26 s |
 | settle | strings, selectors, drivers and unit loads: 45 code steps | 119 s |
 
 The run times are wall times of single-threaded ngspice runs in that CI run, with eight runs
-sharing eight cores. The whole CI run took about 20 minutes.
+sharing eight cores, so they vary by a minute from run to run. The whole CI run took about
+24 minutes.
 
 The convert bench loads nonzero terms (3, -2, 5, -6 quarter LSB for bits 6 to 9) through the term
 port. The array on the schematic has no weight error, so those terms bend the raw codes by up to
