@@ -24,8 +24,8 @@ Whole-converter run too slow
   and the default sparse solver, against the 5-minute target. The whole-converter decks now use
   the KLU solver and let the time step grow to 5 ns between edges (the same codes as at 1 ns),
   and each drops one conversion that measured nothing. A run now takes about 5 minutes at tt
-  (288 to 399 s in CI, with eight runs on eight cores). Most of the time goes into the two strings' selectors and decoders,
-  about 570 of the 810 transistors.
+  (288 to 399 s in CI, with eight runs on eight cores). Most of the time goes into the two
+  strings' selectors and decoders, about 570 of the 810 transistors.
 
 Power-down current at ff_hot
   The first wake run at ff_hot drew 5.1 uA from VDDA and VREF in power-down, against the 3 uA
