@@ -3,12 +3,12 @@
 PYTHON   ?= python3
 CORNER   ?= tt
 CONFIG   := signoff/newt.toml
-RTL      := rtl/newt_seq.sv rtl/newt_terms.sv rtl/newt_correct.sv
+RTL      := rtl/newt_seq.sv rtl/newt_cal.sv rtl/newt_terms.sv rtl/newt_correct.sv
 BENCHES  := wake convert overload thd charge offset settle
 
-.PHONY: all deps rtl benches test lint logic reset unit signoff $(BENCHES) clean
+.PHONY: all deps rtl benches gds test lint logic reset unit signoff crossings calibrate $(BENCHES) clean
 
-all: deps rtl benches
+all: deps rtl benches gds
 
 # Python packages that the measurement code and its tests import
 deps:
@@ -17,18 +17,30 @@ deps:
 # Sequencer for d_cosim, through Verilator: vlnggen names the library after the first .v file
 rtl: build/rtl/newt_cosim.so
 
-build/rtl/newt_cosim.so: rtl/newt_cosim.sv $(RTL)
+build/rtl/newt_cosim.so: rtl/newt_cosim.sv rtl/newt_cosim.ports $(RTL)
 	@mkdir -p $(@D)
 	cp rtl/newt_cosim.sv build/rtl/newt_cosim.v
 	cd build/rtl && ngspice vlnggen newt_cosim.v $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
 	  || { tail -20 vlnggen.log; exit 1; }
 	@test -f $@ || { tail -20 build/rtl/vlnggen.log; exit 1; }
+	@grep VL_DATA build/rtl/newt_cosim_obj_dir/outputs.h | tr -d ' ' \
+	  | cmp -s - rtl/newt_cosim.ports || { echo "vlnggen changed the output port order"; rm -f $@; exit 1; }
 
-benches: build/benches/wake_host.vec
+# Host vectors and sequence times of the wake deck
+benches: build/benches/wake_host.vec build/benches/wake_times.spice
 
-build/benches/wake_host.vec: meas/hostvec.py
+build/benches/wake_host.vec build/benches/wake_times.spice &: meas/hostvec.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m meas.hostvec wake > $@
+	$(PYTHON) -m meas.hostvec wake $(@D)
+
+# Drawn capacitor array, through KLayout's Python module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+gds: build/gds/newt_cdac.gds
+
+build/gds/newt_cdac.gds: layout/newt_cdac.py
+	@mkdir -p $(@D)
+	$(LAYOUT_PYTHON) layout/newt_cdac.py $@
 
 # One bench at one corner: make wake CORNER=ss_cold
 $(BENCHES): all
@@ -62,6 +74,14 @@ reset: build/rtl/newt_reset_tb.vvp
 # The whole sign-off
 signoff: all
 	signoff run $(CONFIG)
+
+# One full calibration on transistors at tt, mismatch seeds 1 and 2 (outside CI)
+calibrate: all
+	signoff sim records/calibrate.toml calibrate --corner tt --samples 2
+
+# Block benches at the crossings of supply, temperature, transistors and passives (outside CI)
+crossings: all
+	signoff run crossings/crossings.toml
 
 clean:
 	rm -rf build

@@ -39,25 +39,28 @@ XDRV VDDA VSSA D5 D4 D3 D2 D1 D0 BP9 BP8 BP7 BP6 BP5 BP4 BN9 BN8 BN7 BN6 BN5 BN4
 XSUB VDDA VSSA K3 K2 K1 K0 PD BPSUB BNSUB VREF newt_substring
 XCALS VDDA VSSA C5 C4 C3 C2 C1 C0 PD BPCAL BNCAL VREF newt_calstring
 
-* wire loads: top plates routed over the array, bottom plates 1.5 fF a unit plus the run to the driver
-CWTOPP TOPP VSSA 20f
-CWTOPN TOPN VSSA 20f
-CWBP9 BP9 VSSA 58f
-CWBN9 BN9 VSSA 58f
-CWBP8 BP8 VSSA 32f
-CWBN8 BN8 VSSA 32f
-CWBP7 BP7 VSSA 20f
-CWBN7 BN7 VSSA 20f
-CWBP6 BP6 VSSA 14f
-CWBN6 BN6 VSSA 14f
-CWBP5 BP5 VSSA 11f
-CWBN5 BN5 VSSA 11f
-CWBP4 BP4 VSSA 10f
-CWBN4 BN4 VSSA 10f
-CWBPSUB BPSUB VSSA 10f
-CWBNSUB BNSUB VSSA 10f
-CWBPCAL BPCAL VSSA 10f
-CWBNCAL BNCAL VSSA 10f
+* wire loads
+* The arrays are simulated from their extracted layout, which holds the top-plate routing and
+* the plate wiring of every unit. Only the runs outside them are estimated here, 5 fF from each
+* top plate to the sampler and preamp and 8 to 10 fF from each bottom plate to its driver.
+CWTOPP TOPP VSSA 5f
+CWTOPN TOPN VSSA 5f
+CWBP9 BP9 VSSA 10f
+CWBN9 BN9 VSSA 10f
+CWBP8 BP8 VSSA 8f
+CWBN8 BN8 VSSA 8f
+CWBP7 BP7 VSSA 8f
+CWBN7 BN7 VSSA 8f
+CWBP6 BP6 VSSA 8f
+CWBN6 BN6 VSSA 8f
+CWBP5 BP5 VSSA 8f
+CWBN5 BN5 VSSA 8f
+CWBP4 BP4 VSSA 8.5f
+CWBN4 BN4 VSSA 8.5f
+CWBPSUB BPSUB VSSA 8.5f
+CWBNSUB BNSUB VSSA 8.5f
+CWBPCAL BPCAL VSSA 8.5f
+CWBNCAL BNCAL VSSA 8.5f
 CWOUTP OUTP VSSA 5f
 CWOUTN OUTN VSSA 5f
 CWNBIAS NBIAS VSSA 10f

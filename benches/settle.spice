@@ -111,28 +111,29 @@ XCAL VDDA VSSA C5 C4 C3 C2 C1 C0 PD BPCAL BNCAL VREFCAL newt_calstring
 XARP VDDA VSSA TOPP BP9 BP8 BP7 BP6 BP5 BP4 BPSUB BPCAL newt_cdac
 XARN VDDA VSSA TOPN BN9 BN8 BN7 BN6 BN5 BN4 BNSUB BNCAL newt_cdac
 
-* Top plates float from 0.9 V, as after sampling, with the 60 fF parasitic budget
+* Top plates float from 0.9 V, as after sampling, with the 60 fF parasitic budget outside the array
 CTOPP TOPP VSSA 60f
 CTOPN TOPN VSSA 60f
 .ic v(TOPP)=0.9 v(TOPN)=0.9
 
-* Estimated bottom-plate wiring
-CWP9 BP9 VSSA 53f
-CWP8 BP8 VSSA 29f
-CWP7 BP7 VSSA 17f
-CWP6 BP6 VSSA 11f
+* Bottom-plate runs to the drivers and strings
+* The arrays are extracted and hold their own plate wiring, so only the runs outside them are added.
+CWP9 BP9 VSSA 10f
+CWP8 BP8 VSSA 8f
+CWP7 BP7 VSSA 8f
+CWP6 BP6 VSSA 8f
 CWP5 BP5 VSSA 8f
-CWP4 BP4 VSSA 6.5f
-CWPSUB BPSUB VSSA 15f
-CWPCAL BPCAL VSSA 15f
-CWN9 BN9 VSSA 53f
-CWN8 BN8 VSSA 29f
-CWN7 BN7 VSSA 17f
-CWN6 BN6 VSSA 11f
+CWP4 BP4 VSSA 8.5f
+CWPSUB BPSUB VSSA 8.5f
+CWPCAL BPCAL VSSA 8.5f
+CWN9 BN9 VSSA 10f
+CWN8 BN8 VSSA 8f
+CWN7 BN7 VSSA 8f
+CWN6 BN6 VSSA 8f
 CWN5 BN5 VSSA 8f
-CWN4 BN4 VSSA 6.5f
-CWNSUB BNSUB VSSA 15f
-CWNCAL BNCAL VSSA 15f
+CWN4 BN4 VSSA 8.5f
+CWNSUB BNSUB VSSA 8.5f
+CWNCAL BNCAL VSSA 8.5f
 
 * Both strings step together, each step held for 80 ns. Step k starts at 150 ns + k * 80 ns.
 * Steps 0 to 5 are the full-scale and mid-scale ones (SUB 0-15-0, 7-8; CAL 0-63-0, 31-32). Steps 6 to 39
@@ -142,11 +143,36 @@ CWNCAL BNCAL VSSA 15f
 * Bit 9 is judged to 0.2 mV, and the default reltol leaves about 0.5 mV of integration error.
 .options reltol=1e-4
 .control
+* Settled levels from the operating point
+* The selectors draw no DC current, so the string taps at the operating point are the levels
+* that each output settles to, whatever the code.
+op
+setplot const
+let subtap = vector(17)
+let caltap = vector(65)
+let k = 1
+while k <= 16
+  let subtap[k] = op1.xsub.t$&k
+  let k = k + 1
+end
+let k = 1
+while k <= 64
+  let caltap[k] = op1.xcal.t$&k
+  let k = k + 1
+end
+let subtap[0] = op1.vssa
+let caltap[0] = op1.vssa
+let vref_settled = op1.vref
+let half = op1.vddd / 2
+setplot op1
+
 save v(bpsub) v(bnsub) v(bpcal) v(bncal)
 save v(bp9) v(bn9) v(bp8) v(bn8) v(bp7) v(bn7) v(bp6) v(bn6) v(bp5) v(bn5) v(bp4) v(bn4)
 save v(xsub.t1) v(xsub.t2) v(xsub.t3) v(xsub.t4) v(xsub.t5) v(xsub.t6) v(xsub.t7) v(xsub.t8)
 save v(xsub.t9) v(xsub.t10) v(xsub.t11) v(xsub.t12) v(xsub.t13) v(xsub.t14) v(xsub.t15) v(xsub.t16)
 save v(vrefsub) i(visub) i(vical)
+save v(lk0) v(lk1) v(lk2) v(lk3) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(lc5) v(ld5)
+
 tran 0.1n 4050n 0 3n
 
 * Uniform grid, so a time is an index
@@ -155,7 +181,8 @@ let dt = 0.1n
 let last = floor((3750n - 1n) / dt + 0.5)
 let vr = v(vrefsub)[last]
 
-* Error 28 ns after each step against the end of its hold, in LSB
+* Error 28 ns after each step against its settled level, in LSB
+* The code of a step is read back from the logic inputs late in its hold.
 let worst_sub = 0
 let worst_cal = 0
 let worst_drv = 0
@@ -163,24 +190,24 @@ let k = 0
 while k < 45
   let early = floor((150n + k * 80n + 28n) / dt + 0.5)
   let late = floor((150n + (k + 1) * 80n - 1n) / dt + 0.5)
-  foreach node bpsub bnsub
-    let e = abs(v($node)[early] - v($node)[late]) * 16 / vr
-    if e > worst_sub
-      let worst_sub = e
-    end
+  let sub_code = (v(lk0)[late] gt half) + 2 * (v(lk1)[late] gt half) + 4 * (v(lk2)[late] gt half) + 8 * (v(lk3)[late] gt half)
+  let cal_code = (v(lc0)[late] gt half) + 2 * (v(lc1)[late] gt half) + 4 * (v(lc2)[late] gt half) + 8 * (v(lc3)[late] gt half) + 16 * (v(lc4)[late] gt half) + 32 * (v(lc5)[late] gt half)
+  let bit9 = v(ld5)[late] gt half
+  let e = max(abs(v(bpsub)[early] - subtap[sub_code]), abs(v(bnsub)[early] - subtap[16 - sub_code])) * 16 / vr
+  if e > worst_sub
+    let worst_sub = e
   end
-  foreach node bpcal bncal
-    let e = abs(v($node)[early] - v($node)[late]) * 16 / vr
-    if e > worst_cal
-      let worst_cal = e
-    end
+  let e = max(abs(v(bpcal)[early] - caltap[cal_code]), abs(v(bncal)[early] - caltap[64 - cal_code])) * 16 / vr
+  if e > worst_cal
+    let worst_cal = e
   end
-  foreach bit 9 8 7 6 5 4
-    let e = abs(v(bp$bit)[early] - v(bp$bit)[late]) * 2^($bit - 4) * 16 / vr
-    let e = max(e, abs(v(bn$bit)[early] - v(bn$bit)[late]) * 2^($bit - 4) * 16 / vr)
-    if e > worst_drv
-      let worst_drv = e
-    end
+  let e = max(abs(v(bp9)[early] - bit9 * vref_settled), abs(v(bn9)[early] - (1 - bit9) * vref_settled)) * 32 * 16 / vr
+  foreach bit 8 7 6 5 4
+    let e = max(e, abs(v(bp$bit)[early]) * 2^($bit - 4) * 16 / vr)
+    let e = max(e, abs(v(bn$bit)[early] - vref_settled) * 2^($bit - 4) * 16 / vr)
+  end
+  if e > worst_drv
+    let worst_drv = e
   end
   let k = k + 1
 end

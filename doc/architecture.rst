@@ -73,18 +73,59 @@ In a bit cycle the DAC, the strings and the preamp settle during the low half of
 Calibration and correction
 --------------------------
 
-The calibration engine is not part of this revision. The correction path is: the four retained
-terms e_6 to e_9 are 8-bit two's-complement values in quarter LSB, and during conversion the
-calDAC code is
+The four retained terms e_6 to e_9 are 8-bit two's-complement values in quarter LSB. During
+conversion the calDAC code is
 
 ::
 
     c = 32 - (sum of e_k over the calibrated bits k = 6..9 that are set, trial bit included)
 
 saturated to 0..63. A saturated sum sets the sticky flag cal_saturated. The terms are written and
-read through the term port, writing all four sets terms_valid, and rst_n clears them. The
-calibration itself (each of bits 6 to 9 measured against the sum of the smaller ones through the
-calDAC, eight AB/BA pairs averaged) follows the plan and comes with the model.
+read through the term port, writing all four sets terms_valid, and rst_n clears them.
+
+A rising cal_start runs the calibration engine (newt_cal). It measures each of bits 6 to 9
+against the sum of the smaller bits. For one null we reset the top plates to VREF with the array
+in one state, release the reset, switch to the other state, and a 6-step SAR on the calDAC finds
+the code that balances the comparator (comp high clears the trial bit, as in conversion).
+
+=======  ==============================================
+State    Array for bit k
+=======  ==============================================
+A        bit k high, bits below k low, SUB 0
+B        bit k low, bits 4 to k-1 high, SUB 15
+=======  ==============================================
+
+A reset in A and a null in B gives c_AB, the opposite gives c_BA, and r_k = (c_AB - c_BA)/2 is
+free of comparator offset and reset injection. An ideal array gives r_k = 4, because the SUB unit
+reaches only 15/16 of a unit. The engine runs eight rounds, each with one pair of bit 9, 8, 7 and
+6 in that order, and sums the pairs in scratch registers. At the end it computes
+e_6 = r_6 - 4 and e_k = r_k - 4 + e_6 + ... + e_(k-1) at full precision, rounds each term once
+(half up), and loads all four terms and terms_valid on one clock edge.
+
+=========================  =======  ==========  =====================  =======
+Clock of direction n       rst_top  Array       cal[5:0]               Latch
+=========================  =======  ==========  =====================  =======
+10n, 10n+1                 high     from state  32                     off
+10n+2                      low      from state  32                     off
+10n+3 to 10n+8             low      to state    trials, 32 first       decides
+10n+9                      low      to state    null code              off
+=========================  =======  ==========  =====================  =======
+
+Clocks count from the falling edge that samples the rising cal_start. Direction n (0 to 63)
+belongs to round n/8 and bit 9 - (n mod 8)/2, and even n is AB, so bit 9's first pair shows c_AB
+in clock 9 and c_BA in clock 19. The last decision falls at edge 639, and edge 643 commits and
+drops cal_busy, so a calibration takes 643 clocks (40.2 us). samp stays low throughout. A
+conversion under way when cal_start arrives is dropped, and the first code after a calibration
+appears 16 clocks after the commit.
+
+pd stops a calibration at once through pd_a, and the engine, which sees pd one flop after the
+synchroniser, drops it at the next edge with cal_aborted set and the terms untouched. The commit
+needs synchronised pd low at edges 639 to 642, that is for three clocks after the last decision.
+rst_n stops it too and clears the terms. Because the sequencer keeps nothing through a reset,
+rst_n always sets cal_aborted. A null on code 0 or 63, or a term beyond 8 bits, ends the
+calibration with nothing committed and cal_saturated set. cal_start is taken on a rising edge
+only while no calibration runs and from the fourth falling edge after pd falls or rst_n rises,
+so a cal_start in power-down is ignored. Term writes are ignored while cal_busy is high.
 
 Power-down
 ----------
@@ -124,6 +165,25 @@ Every switch or driver that passes a level between 0.7 V and VREF is lvt, with t
 on VREF, because standard-Vt devices have no overdrive there at ss_cold. The top-plate reset
 PMOS is the exception: its n-wells sit on VDDA, because the top plates can reach 1.48 V.
 
+Top-plate range
+---------------
+
+In conversion the top plates stay within 0.32 to 1.48 V for inputs inside the full scale at
+0.8 to 1.0 V common mode. The bottom plates of bit 9 and bit 8 do not switch at exactly the same
+instant, so at 1.0 V common mode and near full scale the first bit step can carry a top plate to
+about 1.535 V for under 1 ns before bit 9 pulls it back. The reset PMOS sees that level on its
+drain with its gate off. Its off-state leakage grows tenfold per 100 mV there (0.34 nA at 1.4 V
+and 84 nA at 1.6 V at ss_hot, from a block run of the reset switch), so the excursion removes
+under 1e-4 of an LSB of charge (2.5 fC per LSB). We therefore leave the driver edges unordered.
+The overload bench runs this case at every corner.
+
+Stability and start-up
+----------------------
+
+NEWT contains no feedback amplifier and no self-biased block. The preamp is an open-loop
+resistively loaded pair, the latch regenerates by design, and the bias mirrors the host's
+10 uA, so it cannot settle into a second operating point. No stability or start-up row applies.
+
 Macro pins
 ----------
 
@@ -138,10 +198,12 @@ clk                                             in     16 MHz; may stop while pd
 rst_n                                           in     asynchronous assert, synchronous release;
                                                        clears the terms and terms_valid
 pd                                              in     power-down, asserted without a clock
-cal_start                                       in     starts a calibration (engine not built yet)
+cal_start                                       in     starts a calibration on a rising edge; ignored
+                                                       in power-down and during a calibration
 data[9:0], data_valid                           out    result and its one-cycle strobe
-cal_busy, terms_valid, cal_aborted,             out    status; cal_saturated is sticky until the
-cal_saturated                                          next cal_start
+cal_busy, terms_valid, cal_aborted,             out    status; cal_aborted and cal_saturated are
+cal_saturated                                          sticky until the next cal_start, and rst_n
+                                                       sets cal_aborted
 term_sel[1:0], term_wdata[7:0], term_we,        -      retained-term port, sampled on the falling
 term_rdata[7:0]                                        edge of clk
 ==============================================  =====  =============================================
@@ -166,6 +228,9 @@ Changes from the plan
   same 18 clocks.
 - The string selectors are two levels of one-hot transmission gates instead of binary trees,
   because a tree hung about 2 pF of closed gates on the calDAC string and missed 28 ns settling.
+- rst_n sets cal_aborted whether or not a calibration was running, because no state survives a
+  reset that could tell.
+- The top-plate reset lasts two clocks in each null, where the plan has one.
 - In ngspice the sequencer runs through Verilator instead of Icarus. Icarus through d_cosim
   (ivlng) never got past time zero with this sequencer, while its registers were still unknown.
   Icarus still runs the logic testbench and the reset test.

@@ -101,3 +101,25 @@ Bench run time
   The THD and charge decks first ran about 150,000 time points, because ngspice caps the step at
   the print step. Larger print steps and the KLU solver halved the run time with the same
   figures.
+
+Whole-converter benches
+-----------------------
+
+First term write lost in the reset synchroniser
+  The host model wrote the four terms from the first clock after rst_n rose. rst_n is released
+  through two flops, so the first write (the bit-6 term) landed while the term registers were
+  still in reset, and terms_valid never rose. Every earlier convert and wake run therefore had
+  e_6 = 0 while its figures counted the bench's e_6 = 3. An RTL run of the calibration-null
+  host vectors in Icarus showed it. The host now waits two clocks after rst_n before writing,
+  and the writes still land before the first sampling edge.
+
+Status outputs of the cosimulation read wrong
+  The first calibration-null run read cal_aborted low right after reset, where the RTL in
+  Icarus and in a Verilator binary has it high. ngspice's Verilator shim tests every output bit
+  with a 32-bit int mask (1 << i), so bit 31 of an output port reads as the OR of all higher
+  bits and bits 32 and up read bits 0 and up again. Our single 43-bit output vector put the
+  status flags and the term read-back there, while the analog controls and the result sat in
+  bits 0 to 30 and were unaffected. The wrapper now has two output ports of 31 and 12 bits.
+  Their order in ngspice's vector is the one in vlnggen's generated outputs.h, which the
+  Makefile compares with rtl/newt_cosim.ports. A second sequencer instance in another d_cosim
+  was tried first and crashed ngspice, because both libraries define the same Verilated model.

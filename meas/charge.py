@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-# Nominal LSB, 2 VREF eta / 1040 at eta = 0.97
+# Nominal LSB, 2 VREF eta / 1040 at eta = 0.97, for the dac_step_lsb print only
 LSB_V = 2 * 1.0 * 0.97 / 1040
 MID_CODE = 512
 
@@ -39,13 +39,18 @@ def fit_residue(vin, code, vdiff):
     coefficients, *_ = np.linalg.lstsq(basis, vdiff, rcond=None)
     residue = vdiff - basis @ coefficients
     worst = int(np.argmax(np.abs(residue)))
+
+    # The fitted DAC step is the LSB of this corner, so eta needs no assumption
+    step = abs(coefficients[1])
+    if not 0.5 * LSB_V < step < 2.0 * LSB_V:
+        raise ValueError(f"fitted DAC step {step * 1e3:.4f} mV is no LSB of this converter")
     return {
         "gain": coefficients[0],
         "step_v": coefficients[1],
         "offset_v": coefficients[2],
         "residue_v": residue,
         "worst_vin": vin[worst],
-        "residue_lsb": abs(residue[worst]) / LSB_V,
+        "residue_lsb": abs(residue[worst]) / step,
     }
 
 
@@ -58,7 +63,7 @@ def main(argv=None):
     vin, code, vdiff = read_residuals(os.path.join(directory, args.file))
     result = fit_residue(vin, code, vdiff)
     for value, residue in zip(vin, result["residue_v"]):
-        print(f"input {value:+.4f} V: residue {residue / LSB_V:+.3f} LSB")
+        print(f"input {value:+.4f} V: residue {residue / abs(result['step_v']):+.3f} LSB")
     print(f"residue_lsb = {result['residue_lsb']:.4f}")
     print(f"dac_step_lsb = {result['step_v'] / LSB_V:.4f}")
     print(f"offset_mv = {result['offset_v'] * 1e3:.4f}")

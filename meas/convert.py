@@ -1,23 +1,29 @@
 """Convert and overload benches: the whole converter on transistors converts DC inputs with terms loaded."""
 
 import os
-import subprocess
 import sys
+from time import monotonic
 
-from meas import hostvec
+from meas import hostvec, weights
 from meas.codes import read_codes_file
 from meas.linefit import best_line, worst
 
 PERIOD = hostvec.PERIOD
 SAMPLE_TO_CODE = 11 * PERIOD      # sampling edge (entering step 5) to the result (entering step 0)
 FIRST_SAMPLE = 593.75e-9          # sampling edge of the first conversion after the reset release
-LSB_NOMINAL = 2 * 1.0 * 0.965 / 1040
+LSB_NOMINAL = 2 * 1.0 * 0.96 / 1040
 SETTLE_BEFORE_SAMPLE = 300e-9
 
-# Differential inputs in volts: the ends of the range, +-0.1 V, and small inputs whose nominal
-# codes end in SUB 2, 15, 13 and 1 (the levels next to a carry into bit 4)
-INPUTS = [-0.75, -0.1, -34.5 * LSB_NOMINAL, -15.5 * LSB_NOMINAL,
-          18.5 * LSB_NOMINAL, 46.5 * LSB_NOMINAL, 0.1, 0.75]
+
+def input_of(code):
+    """The differential input at the middle of a code, with the nominal LSB."""
+    return (code - 511.5) * LSB_NOMINAL
+
+
+# Differential inputs in volts, spread over the range: +-0.85 V, +-0.1 V, and the middle of codes
+# 256, 383, 641 and 768, whose SUB parts (0, 15, 1, 0) sit next to a carry into bit 4 and stay
+# within 13 to 3 for a gain error of +-1 percent
+INPUTS = [-0.85, input_of(256), input_of(383), -0.1, 0.1, input_of(641), input_of(768), 0.85]
 FIRST_CONVERSION = 0
 
 # At 1.0 V common mode: +-0.1 V before and after an input beyond full scale (each side 0.3 V
@@ -46,60 +52,29 @@ def pwl(schedule, common, sign, edge=2e-9):
     return "PWL(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, root, vectors, stop_time, schedule, common):
-    return f"""NEWT convert bench: eight DC inputs through the whole converter
-.include {header}
-.include {netlist}
-.include {root}/analog/newt_core.spice
-
-VDDA_SRC vdda_s 0 {{vdd}}
-RDDA vdda_s VDDA 1
-VDDD_SRC vddd_s 0 {{vdd}}
-RDDD vddd_s VDDD 1
-VREF_SRC vref_s 0 {{vref}}
-RREF vref_s VREF 1
-VSSA VSSA 0 0
-VSSD VSSD 0 0
-VHOST vhost 0 1.8
-IBIAS_SRC vhost IBIAS 10u
-RBIAS_SRC vhost IBIAS 10Meg
-
-VINP_SRC vinp_s 0 {pwl(schedule, common, +1)}
-VINN_SRC vinn_s 0 {pwl(schedule, common, -1)}
-RINP vinp_s VINP 50
-RINN vinn_s VINN 50
-
-XCORE VDDA VSSA VDDD VSSD VREF IBIAS VINP VINN
-+ SAMP_L LATCH_L RST_L PD_L D5_L D4_L D3_L D2_L D1_L D0_L K3_L K2_L K1_L K0_L
-+ C5_L C4_L C3_L C2_L C1_L C0_L COMPN_L newt_core
-
-AHOST [clk rst_n pd cal_start ts1 ts0 tw7 tw6 tw5 tw4 tw3 tw2 tw1 tw0 twe] host
-.model host d_source(input_file = "{vectors}")
-ACOMP [COMPN_L] [compn] to_logic
-.model to_logic adc_bridge(in_low = 0.9 in_high = 0.9 rise_delay = 10p fall_delay = 10p)
-ASEQ [twe tw7 tw6 tw5 tw4 tw3 tw2 tw1 tw0 ts1 ts0 compn cal_start pd rst_n clk]
-+ [rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 csat cabort tvalid cbusy dvalid q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
-+  c5 c4 c3 c2 c1 c0 k3 k2 k1 k0 d5 d4 d3 d2 d1 d0 pda rsttop latch samp] sequencer
-.model sequencer d_cosim(simulation = "{root}/build/rtl/newt_cosim.so")
-ATOANA [samp latch rsttop pda d5 d4 d3 d2 d1 d0 k3 k2 k1 k0 c5 c4 c3 c2 c1 c0]
-+ [SAMP_L LATCH_L RST_L PD_L D5_L D4_L D3_L D2_L D1_L D0_L K3_L K2_L K1_L K0_L C5_L C4_L C3_L C2_L C1_L C0_L]
-+ to_analog
-.model to_analog dac_bridge(out_low = 0 out_high = {{vdd}} t_rise = 0.3n t_fall = 0.3n)
-ARESULT [dvalid q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] [dvalid_a q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a]
-+ to_record
-.model to_record dac_bridge(out_low = 0 out_high = 1.8 t_rise = 1n t_fall = 1n)
-.options klu
-
-.control
-save dvalid_a q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a
-tran 1n {stop_time:.6e} 0 5n
-linearize dvalid_a q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a
-set wr_singlescale
-set wr_vecnames
-wrdata codes.txt dvalid_a q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a
-.endc
-.end
-"""
+def deck(header, netlist, harness, vectors, stop_time, schedule, common, capacitance_lines=()):
+    lines = ["NEWT convert bench: eight DC inputs through the whole converter",
+             f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in harness]
+    lines += [hostvec.param_lines(hostvec.bias_always_on(stop_time)).strip(),
+              "",
+              f"VINP_SRC vinp_s 0 {pwl(schedule, common, +1)}",
+              f"VINN_SRC vinn_s 0 {pwl(schedule, common, -1)}",
+              f'.model host d_source(input_file = "{vectors}")',
+              "",
+              ".control",
+              "set numdgt=12",
+              "save dvalid_a q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a",
+              f"tran 1n {stop_time:.6e} 0 5n",
+              *capacitance_lines,
+              "linearize dvalid_a q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata codes.txt dvalid_a q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
 
 
 def assign_codes(codes, schedule):
@@ -127,12 +102,27 @@ def corrected_value(code, terms=hostvec.BENCH_TERMS):
     return code + sum(term for bit, term in zip(range(6, 10), terms) if d >> bit & 1) / 4
 
 
-def figures(inputs, codes, vref, terms=hostvec.BENCH_TERMS):
-    values = [corrected_value(code, terms) for code in codes]
-    gain, offset, residues = best_line(inputs, values)
-    raw_residues = best_line(inputs, codes)[2]
+def line_eta(lsb, vref):
+    return lsb * 1040 / (2 * vref)
+
+
+def sampled_parasitic(array, eta_line):
+    """Top-plate parasitic that the input charge sees at the sampling edge, from the line's eta."""
+    if not 0 < eta_line < 1:
+        raise ValueError(f"eta {eta_line} is no fraction")
+    return array * (1 / eta_line - 1)
+
+
+def figures(inputs, codes, vref, terms):
+    """Codes against their best line, with the terms that calibrate this netlist loaded.
+
+    The calDAC has already corrected each code, so the codes are fitted as they are. Counting the
+    terms back out gives the array before calibration (inl8_raw_lsb).
+    """
+    gain, offset, residues = best_line(inputs, codes)
+    raw_residues = best_line(inputs, [corrected_value(code, terms) for code in codes])[2]
     lsb = 1.0 / gain
-    eta = lsb * 1040 / (2 * vref)
+    eta = line_eta(lsb, vref)
     lines = [f"inl8_lsb = {abs(worst(residues)):.4f}",
              f"inl8_raw_lsb = {abs(worst(raw_residues)):.4f}",
              f"lsb_mv = {lsb * 1e3:.5f}",
@@ -166,20 +156,9 @@ CASES = {
 }
 
 
-def main(argv):
-    case = argv[1] if len(argv) > 1 else "convert"
-    if case not in CASES or len(argv) > 2:
-        sys.exit(f"usage: python3 -m meas.convert [{'|'.join(CASES)}]")
-    inputs, common, make_figures = CASES[case]
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    vref = os.environ.get("SIGNOFF_VREF")
-    if not (folder and header and netlist and vref):
-        sys.exit("convert: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VREF must be set")
-    root = os.getcwd()
-
-    sequence = hostvec.start(hostvec.HostSequence())
+def convert_run(folder, header, netlist, root, inputs, common, terms, units=None):
+    """Codes of the inputs from one conversion run, and the unit capacitances that it printed."""
+    sequence = hostvec.start(hostvec.HostSequence(), terms)
     stop_time = FIRST_SAMPLE + (FIRST_CONVERSION + len(inputs) - 1) * 16 * PERIOD + SAMPLE_TO_CODE + 50e-9
     sequence.run(int(stop_time / PERIOD) + 2 - 8)
     vectors = os.path.join(folder, "convert_host.vec")
@@ -187,24 +166,67 @@ def main(argv):
         handle.write(sequence.vectors())
 
     schedule = input_schedule(inputs)
-    path = os.path.join(folder, "convert.spice")
-    with open(path, "w", encoding="utf-8") as handle:
-        handle.write(deck(header, netlist, root, vectors, stop_time, schedule, common))
-    with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-
+    harness = hostvec.copy_harness(root, folder)
+    lines = weights.capacitance_lines(units) if units else []
+    with open(os.path.join(folder, "convert.spice"), "w", encoding="utf-8") as handle:
+        handle.write(deck(header, netlist, harness, vectors, stop_time, schedule, common, lines))
     log = os.path.join(folder, "convert.log")
-    with open(log, "w", encoding="utf-8") as handle:
-        run = subprocess.run(["ngspice", "-b", "convert.spice"], cwd=folder, stdout=handle,
-                             stderr=subprocess.STDOUT, check=False)
-    if run.returncode != 0:
-        sys.exit(f"convert: ngspice exited with {run.returncode}; see {log}")
+    hostvec.run_ngspice(folder, "convert.spice", log)
 
     codes = assign_codes(read_codes_file(os.path.join(folder, "codes.txt")), schedule)
+    caps = weights.capacitances(weights.read_printed(log), units) if units else None
+    return [value for _, value in schedule], codes, caps
+
+
+def main(argv):
+    case = argv[1] if len(argv) > 1 else "convert"
+    if case not in CASES or len(argv) > 2:
+        sys.exit(f"usage: python3 -m meas.convert [{'|'.join(CASES)}]")
+    inputs, common, make_figures = CASES[case]
+    folder, header, netlist, vref = hostvec.bench_environment("convert")
+    root = os.getcwd()
+
+    try:
+        if case == "convert":
+            # the terms that calibrate this netlist, from the weights run of the same harness and seed
+            began = monotonic()
+            result, weight_caps, units, weight_lines = weights.run(folder, header, netlist, root, vref)
+            weights_seconds = monotonic() - began
+            terms = result["terms"]
+        else:
+            units, terms = None, hostvec.BENCH_TERMS
+
+        began = monotonic()
+        applied, codes, caps = convert_run(folder, header, netlist, root, inputs, common, terms, units)
+        convert_seconds = monotonic() - began
+
+        if case == "convert":
+            differ = weights.compare_capacitances(weight_caps, caps)
+            if differ:
+                sys.exit(f"convert: the weights run and the conversion run drew other unit capacitances "
+                         f"({', '.join(differ[:6])}), so the terms calibrate another array")
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"convert: {error}")
+
     for index, code in enumerate(codes, 1):
         print(f"code{index} = {code}")
-    for line in make_figures([value for _, value in schedule], codes, float(vref)):
-        print(line)
+    lines = make_figures(applied, codes, vref, terms)
+    print("\n".join(lines))
+    if case == "convert":
+        print("\n".join(weight_lines))
+        eta = float(dict(line.split(" = ") for line in lines)["eta"])
+        # The hold-state transfers also see the preamp, which is connected only after sampling
+        array = float(dict(line.split(" = ") for line in weight_lines)["array_ff"])
+        held = float(dict(line.split(" = ") for line in weight_lines)["top_parasitic_ff"])
+        sampled = sampled_parasitic(array, eta)
+        print(f"sampled_parasitic_ff = {sampled:.2f}")
+        print(f"hold_minus_sampled_ff = {held - sampled:.2f}")
+        print(f"units_compared = {sum(len(side) for side in caps.values())}")
+        for side, values in sorted(caps.items()):
+            for index in (0, len(values) // 2, len(values) - 1):
+                print(f"unit_{side}{index}_ff = {values[index] * 1e15:.4f}")
+        print(f"weights_wall_s = {weights_seconds:.1f}")
+    print(f"convert_wall_s = {convert_seconds:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,14 @@
-// NEWT sequencer as seen by ngspice's d_cosim: one input vector and one output vector
+// NEWT sequencer as seen by ngspice's d_cosim: one input vector and two output vectors
+// vlnggen's shim tests each output bit with a 32-bit int mask, so bit 31 and up of a port read
+// wrong. We keep every output port under 31 bits: the analog controls and the result in out_bits,
+// the status and the term read-back in status_bits. The order that ngspice sees is the one in
+// the generated outputs.h, which the Makefile checks.
 `timescale 1ns / 1ps
 
 module newt_cosim (
   input  logic [15:0] in_bits,
-  output logic [42:0] out_bits
+  output logic [30:0] out_bits,
+  output logic [11:0] status_bits
 );
 
   logic [7:0] term_rdata;
@@ -28,7 +33,7 @@ module newt_cosim (
     .data, .data_valid, .cal_busy, .terms_valid, .cal_aborted, .cal_saturated
   );
 
-  assign out_bits = {term_rdata, cal_saturated, cal_aborted, terms_valid, cal_busy, data_valid,
-                     data, cal, sub, dac, pd_a, rst_top, latch, samp};
+  assign out_bits    = {data_valid, data, cal, sub, dac, pd_a, rst_top, latch, samp};
+  assign status_bits = {term_rdata, cal_saturated, cal_aborted, terms_valid, cal_busy};
 
 endmodule

@@ -1,10 +1,11 @@
 // NEWT sequencer
-// Runs back-to-back conversions of 16 clocks whenever pd is low: 5 clocks of track, one clock of hold
-// while the bit-9 correction settles, then 10 bit cycles (bits 9..4 on the array, 4 bits on the SUB
-// string) with the retained terms applied through the calDAC. Every register runs on the falling edge
-// of clk; the latch evaluates while clk is high. pd powers the analog blocks down at once and releases
-// through two flops. The calibration engine is not part of this revision, so cal_start only clears
-// the sticky flags.
+// Runs back-to-back conversions of 16 clocks whenever pd is low and no calibration runs: 5 clocks of
+// track, one clock of hold while the bit-9 correction settles, then 10 bit cycles (bits 9..4 on the
+// array, 4 bits on the SUB string) with the retained terms applied through the calDAC. A rising
+// cal_start drops the conversion under way and hands the same array, calDAC and latch to the
+// calibration engine (newt_cal) until it commits or stops. Every register runs on the falling edge of
+// clk and the latch evaluates while clk is high. pd powers the analog blocks down at once and releases
+// through two flops.
 module newt_seq (
   input  logic       clk,
   input  logic       rst_n,
@@ -57,19 +58,49 @@ module newt_seq (
 
   assign pd_a = pd | pd_sync[1];
 
+  // The calibration sees pd one flop after the synchroniser, because pd_sync asserts without a
+  // clock and would otherwise reach the engine's flops at different times on the same edge.
+  logic pd_seen;
+
+  always_ff @(negedge clk or negedge run_rst_n)
+    if (!run_rst_n) pd_seen <= 1'b1;
+    else            pd_seen <= pd_sync[1];
+
+  // calibration start: a rising cal_start, taken only while idle and out of power-down
+  logic cal_start_q;
+  logic cal_begin;
+
+  always_ff @(negedge clk or negedge run_rst_n)
+    if (!run_rst_n) cal_start_q <= 1'b1;
+    else            cal_start_q <= cal_start;
+
+  assign cal_begin = cal_start && !cal_start_q && !cal_busy && !pd_seen;
+
+  // calibration engine
+  logic              cal_rst_top, cal_latch_en, cal_commit, cal_abort, cal_rail;
+  logic [9:0]        cal_array;
+  logic [5:0]        cal_code;
+  logic signed [7:0] cal_term [4];
+
+  newt_cal engine (
+    .clk, .rst_n(run_rst_n), .start(cal_begin), .pd_seen, .comp,
+    .busy(cal_busy), .rst_top(cal_rst_top), .latch_en(cal_latch_en), .array(cal_array),
+    .cal(cal_code), .commit(cal_commit), .term(cal_term), .abort(cal_abort),
+    .saturate(cal_rail)
+  );
+
   // retained terms
   logic signed [7:0] term [4];
 
-  assign cal_busy = 1'b0;
-
   newt_terms terms (
-    .clk, .rst_n(run_rst_n), .cal_busy, .term_sel, .term_wdata, .term_we,
-    .term_rdata, .term, .terms_valid
+    .clk, .rst_n(run_rst_n), .cal_busy, .commit(cal_commit), .commit_term(cal_term), .term_sel,
+    .term_wdata, .term_we, .term_rdata, .term, .terms_valid
   );
 
   // conversion state
   logic [3:0] step;
   logic [9:0] code;
+  logic [5:0] cal_q;
   logic       samp_q;
   logic       latch_en;
   logic [9:0] code_next;
@@ -102,15 +133,15 @@ module newt_seq (
     if (!run_rst_n) begin
       step       <= '0;
       code       <= TRACK_CODE;
-      cal        <= CAL_MID;
+      cal_q      <= CAL_MID;
       samp_q     <= 1'b1;
       latch_en   <= 1'b0;
       data       <= '0;
       data_valid <= 1'b0;
-    end else if (pd_sync[1]) begin
+    end else if (pd_sync[1] || cal_busy || cal_begin) begin
       step       <= '0;
       code       <= TRACK_CODE;
-      cal        <= CAL_MID;
+      cal_q      <= CAL_MID;
       samp_q     <= 1'b1;
       latch_en   <= 1'b0;
       data_valid <= 1'b0;
@@ -122,25 +153,32 @@ module newt_seq (
       if (step == 4'd15) data <= ~{code[9:1], ~comp};
 
       if (step >= STEP_HOLD) begin
-        code <= code_next;
-        cal  <= (step == 4'd15) ? CAL_MID : cal_next;
+        code  <= code_next;
+        cal_q <= (step == 4'd15) ? CAL_MID : cal_next;
       end
     end
   end
 
-  // sticky until the next cal_start or term write
+  // sticky flags
   always_ff @(negedge clk or negedge run_rst_n)
     if (!run_rst_n)                                        cal_saturated <= 1'b0;
-    else if (cal_start || (term_we && !cal_busy))          cal_saturated <= 1'b0;
+    else if (cal_begin || (term_we && !cal_busy))          cal_saturated <= 1'b0;
+    else if (cal_rail)                                     cal_saturated <= 1'b1;
     else if (!pd_sync[1] && step >= STEP_HOLD && step != 4'd15 && cal_sat_next)
                                                            cal_saturated <= 1'b1;
 
-  assign cal_aborted = 1'b0;
-  assign rst_top     = 1'b0;
+  // We cannot tell after a reset whether it cut a calibration short, so rst_n sets cal_aborted.
+  always_ff @(negedge clk or negedge run_rst_n)
+    if (!run_rst_n)     cal_aborted <= 1'b1;
+    else if (cal_begin) cal_aborted <= 1'b0;
+    else if (cal_abort) cal_aborted <= 1'b1;
 
-  assign samp  = samp_q & ~pd_a;
-  assign latch = clk & latch_en & ~pd_a;
-  assign dac   = code[9:4];
-  assign sub   = code[3:0];
+  // analog controls, raw pd included
+  assign samp    = samp_q & ~cal_busy & ~pd_a;
+  assign latch   = clk & (latch_en | cal_latch_en) & ~pd_a;
+  assign rst_top = cal_rst_top & ~pd_a;
+  assign dac     = cal_busy ? cal_array[9:4] : code[9:4];
+  assign sub     = cal_busy ? cal_array[3:0] : code[3:0];
+  assign cal     = cal_busy ? cal_code : cal_q;
 
 endmodule

@@ -1,17 +1,18 @@
-// Self-checking testbench of the NEWT sequencer around an ideal DAC stand-in
+// Self-checking testbench of the NEWT sequencer around a charge model of the array and comparator
 `timescale 1ns / 1ps
 
 module newt_seq_tb;
 
   localparam real PERIOD = 62.5;
-  localparam int  WATCHDOG_CYCLES = 20000;
+  localparam int  WATCHDOG_CYCLES = 500000;
+  localparam int  CAL_CLOCKS = 643;
 
   logic       clk = 1'b0;
   logic       clk_run = 1'b1;
   logic       rst_n = 1'b0;
   logic       pd = 1'b0;
   logic       cal_start = 1'b0;
-  logic       comp;
+  logic       comp = 1'b0;
   logic [1:0] term_sel = '0;
   logic [7:0] term_wdata = '0;
   logic       term_we = 1'b0;
@@ -27,20 +28,44 @@ module newt_seq_tb;
 
   always #(PERIOD / 2) if (clk_run) clk = ~clk;
 
-  // DAC stand-in: weights in LSB, input in LSB
+  // Array stand-in, all in LSB. The top-plate difference is set when samp falls (input) or when
+  // rst_top falls (reset injection) and then follows the bottom plates.
   real vin_lsb = 0.0;
-  real weight [6] = '{1.0, 2.0, 4.0, 8.0, 16.0, 32.0};  // bits 4..9
-  real vdiff;
+  real weight [6] = '{1.0, 2.0, 4.0, 8.0, 16.0, 32.0};  // bits 4..9, in units of 16 LSB
+  real sub_unit = 1.0;                                  // SUB unit, tap k gives k/16 of it
+  real cal_step = 0.25;                                 // calDAC step
+  real offset_lsb = 0.0;
+  real inject_lsb = 0.0;
+  real noise_lsb = 0.0;
+  int  noise_seed = 1234;
+  real held = 0.0;
 
-  always @* begin
-    vdiff = vin_lsb - 512.0 + real'(sub) + (real'(cal) - 32.0) / 4.0;
-    for (int k = 0; k < 6; k++) if (dac[k]) vdiff += 16.0 * weight[k];
+  function automatic real array_lsb(input logic [9:0] word);
+    real sum = 16.0 * sub_unit * real'(word[3:0]) / 16.0;
+    for (int k = 0; k < 6; k++) if (word[k + 4]) sum += 16.0 * weight[k];
+    return sum;
+  endfunction
+
+  function automatic real bottom_lsb();
+    return array_lsb({dac, sub}) + cal_step * (real'(cal) - 32.0);
+  endfunction
+
+  // Inputs count from the ideal track code, so bit 9's own error is an offset that we leave out.
+  always @(negedge samp) held = vin_lsb - 512.0;
+  always @(negedge rst_top) held = inject_lsb - bottom_lsb();
+
+  // the latch decides once per high phase and holds its decision
+  always @(posedge latch) begin
+    real noise;
+    noise = noise_lsb * real'($dist_normal(noise_seed, 0, 1000000)) / 1.0e6;
+    comp <= held + bottom_lsb() + offset_lsb + noise > 0.0;
   end
-
-  assign comp = vdiff > 0.0;
 
   int failures = 0;
   int checks = 0;
+
+  // cases that fail for a known reason are printed as "miss: ..." and kept out of failures
+  int misses = 0;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -59,6 +84,10 @@ module newt_seq_tb;
     term_we    <= 1'b0;
   endtask
 
+  function automatic real magnitude(input real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
   function automatic int ideal_code(input real x);
     int code = 511 + int'($ceil(x));
     if (code < 0) code = 0;
@@ -73,11 +102,134 @@ module newt_seq_tb;
     code = data;
   endtask
 
+  task automatic pulse_cal_start();
+    @(posedge clk);
+    cal_start <= 1'b1;
+    @(posedge clk);
+    cal_start <= 1'b0;
+  endtask
+
+  // falling edges from the one that samples cal_start to the one that drops cal_busy, or -1
+  task automatic calibrate(output int clocks);
+    pulse_cal_start();
+    clocks = -1;
+    if (cal_busy === 1'b1) begin
+      clocks = 0;
+      while (cal_busy === 1'b1) begin
+        @(negedge clk);
+        #1;
+        clocks++;
+      end
+    end
+  endtask
+
+  task automatic read_terms(output logic [3:0][7:0] value);
+    for (int k = 0; k < 4; k++) begin
+      term_sel = 2'(k);
+      #1;
+      value[k] = term_rdata;
+    end
+  endtask
+
+  task automatic load_terms(input logic [3:0][7:0] value);
+    for (int k = 0; k < 4; k++) write_term(k, value[k]);
+  endtask
+
+  function automatic string terms_text(input logic [3:0][7:0] value);
+    return $sformatf("%0d %0d %0d %0d", $signed(value[0]), $signed(value[1]), $signed(value[2]),
+                     $signed(value[3]));
+  endfunction
+
+  // array errors in LSB
+  task automatic set_array(input real bit4, bit5, bit6, bit7, bit8, bit9, sub_error);
+    weight[0] = 1.0 + bit4 / 16.0;
+    weight[1] = 2.0 + bit5 / 16.0;
+    weight[2] = 4.0 + bit6 / 16.0;
+    weight[3] = 8.0 + bit7 / 16.0;
+    weight[4] = 16.0 + bit8 / 16.0;
+    weight[5] = 32.0 + bit9 / 16.0;
+    sub_unit = 1.0 + sub_error / 16.0;
+  endtask
+
+  // e_k = (W_k - 2^(k-6) R) / step, R = W_5 + W_4 + 15/16 W_SUB + 4 steps, in calDAC codes
+  function automatic real true_term(input int k);
+    real reference = 16.0 * (weight[1] + weight[0]) + 15.0 * sub_unit + 4.0 * cal_step;
+    return (16.0 * weight[k - 4] - real'(1 << (k - 6)) * reference) / cal_step;
+  endfunction
+
+  // the null that the stand-in puts on the calDAC for a reset in one state and a switch to the other
+  function automatic real ideal_null(input logic [9:0] from, input logic [9:0] to);
+    return 32.0 - (inject_lsb + offset_lsb + array_lsb(to) - array_lsb(from)) / cal_step;
+  endfunction
+
+  // calibration schedule, checked clock by clock in the next calibration once schedule_armed is set
+  realtime cal_edge0 = 0.0;
+  bit      schedule_armed = 1'b0;
+  bit      schedule_on = 1'b0;
+  int      schedule_errors = 0;
+  int      null_errors = 0;
+  int      nulls [64];
+
+  always @(posedge cal_busy) begin
+    cal_edge0 = $realtime;
+    schedule_on = schedule_armed;
+  end
+
+  // the calDAC code of the last clock of each calibration
+  logic [5:0] last_null = '0;
+
+  always @(posedge clk) if (cal_busy) last_null <= cal;
+
+  always @(posedge clk) if (schedule_on) begin
+    int          n, p, direction, slot;
+    logic [9:0]  state_a, state_b, from, to, word;
+    bit          ok;
+    n = int'($floor(($realtime - cal_edge0) / PERIOD));
+    ok = 1'b1;
+    #1;
+    word = {dac, sub};
+    if (n < 640) begin
+      p         = n % 10;
+      direction = (n / 10) % 2;
+      slot      = (n / 20) % 4;
+      state_a   = 10'd512 >> slot;
+      state_b   = state_a - 10'd1;
+      from      = direction ? state_b : state_a;
+      to        = direction ? state_a : state_b;
+      ok = cal_busy === 1'b1 && samp === 1'b0 && data_valid === 1'b0 && rst_top === (p < 2)
+           && latch === (p >= 3 && p <= 8) && word === (p < 3 ? from : to)
+           && (p > 3 || cal === 6'd32);
+      if (p == 9) begin
+        real expected;
+        nulls[n / 10] = cal;
+        expected = ideal_null(from, to);
+        if (expected > 0.5 && expected < 62.5
+            && (real'(cal) < expected - 1.0 - 4.0 * noise_lsb / cal_step
+                || real'(cal) > expected + 4.0 * noise_lsb / cal_step)) begin
+          null_errors++;
+          $display("null %0d of bit %0d: code %0d, stand-in %.2f", n / 10, 9 - slot, cal,
+                   expected);
+        end
+      end
+    end else if (n < CAL_CLOCKS) begin
+      ok = cal_busy === 1'b1 && samp === 1'b0 && rst_top === 1'b0 && latch === 1'b0;
+    end else if (n < CAL_CLOCKS + 16) begin
+      ok = cal_busy === 1'b0 && samp === (n < CAL_CLOCKS + 5);
+    end
+    if (!ok) begin
+      schedule_errors++;
+      if (schedule_errors <= 5)
+        $display("schedule: clock %0d: busy %b samp %b rst_top %b latch %b array %h cal %0d", n,
+                 cal_busy, samp, rst_top, latch, word, cal);
+    end
+  end
+
   // watchdog
   initial begin
     repeat (WATCHDOG_CYCLES) @(posedge clk);
     $display("FAIL watchdog after %0d cycles", WATCHDOG_CYCLES);
     failures++;
+    $display("misses = %0d", misses);
     $display("failures = %0d", failures);
     $display("%0d passed, %0d failed", checks + 1 - failures, failures);
     $finish;
@@ -89,7 +241,8 @@ module newt_seq_tb;
   int cycle = 0;
   always @(negedge clk) begin
     cycle++;
-    if (!rst_n || pd_a) last_strobe = -1;
+    if (!rst_n || pd_a || cal_busy) last_strobe = -1;
+    if (data_valid && cal_busy) check(0, "data_valid during a calibration");
     if (data_valid) begin
       strobe_cycles++;
       if (strobe_cycles > 1) check(0, "data_valid longer than one cycle");
@@ -100,6 +253,294 @@ module newt_seq_tb;
       strobe_cycles = 0;
     end
   end
+
+  // Histogram of a slow ramp in 1/16 LSB steps; DNL and end-point INL of the codes inside it
+  task automatic measure_dnl(input real from, input real to, output real worst_dnl,
+                             output real worst_inl);
+    real step = 0.0625;
+    int  count [1024];
+    int  lowest, highest, below;
+    real width, edge_first, edge_last, ideal, threshold;
+    foreach (count[i]) count[i] = 0;
+
+    vin_lsb = from;
+    @(posedge data_valid);
+    for (int i = 0; i < int'((to - from) / step); i++) begin
+      @(posedge data_valid);
+      count[data]++;
+      vin_lsb = from + real'(i + 1) * step;
+    end
+
+    lowest = 1023;
+    highest = 0;
+    foreach (count[i]) if (count[i] > 0) begin
+      if (i < lowest) lowest = i;
+      if (i > highest) highest = i;
+    end
+    worst_dnl = 0.0;
+    below = count[lowest];
+    edge_first = from + real'(below) * step;
+    edge_last = edge_first;
+    for (int c = lowest + 1; c < highest; c++) begin
+      width = real'(count[c]) * step;
+      if (magnitude(width - 1.0) > magnitude(worst_dnl)) worst_dnl = width - 1.0;
+      below += count[c];
+    end
+    edge_last = from + real'(below) * step;
+    worst_inl = 0.0;
+    below = count[lowest];
+    for (int c = lowest + 1; c < highest; c++) begin
+      threshold = from + real'(below) * step;
+      ideal = edge_first + (edge_last - edge_first) * real'(c - lowest - 1)
+              / real'(highest - lowest - 1);
+      if (magnitude(threshold - ideal) > magnitude(worst_inl)) worst_inl = threshold - ideal;
+      below += count[c];
+    end
+  endtask
+
+  // pd raised `after` clocks into a calibration, held, released
+  task automatic abort_by_pd(input int after, input bit stop_clock, input logic [3:0][7:0] old);
+    logic [3:0][7:0] found;
+    realtime         released;
+    load_terms(old);
+    pulse_cal_start();
+    repeat (after) @(posedge clk);
+    #(PERIOD / 4);
+    pd = 1'b1;
+    #1;
+    check(rst_top === 1'b0 && latch === 1'b0 && samp === 1'b0,
+          $sformatf("pd %0d clocks into a calibration turns the analog controls off", after));
+    if (stop_clock) begin
+      clk_run = 1'b0;
+      #1000;
+      clk_run = 1'b1;
+    end
+    repeat (6) @(posedge clk);
+    pd = 1'b0;
+    released = $realtime;
+    check(cal_busy === 1'b0 && cal_aborted === 1'b1,
+          $sformatf("pd %0d clocks into a calibration aborts it", after));
+    read_terms(found);
+    check(found == old && terms_valid === 1'b1,
+          $sformatf("pd %0d clocks in keeps the old terms (%s)", after, terms_text(found)));
+    @(posedge data_valid);
+    check(($realtime - released) / PERIOD < 19.0,
+          $sformatf("first code %.2f clocks after pd release", ($realtime - released) / PERIOD));
+  endtask
+
+  task automatic calibration_cases();
+    int              clocks, commits, keeps;
+    int              abort_at [9] = '{0, 1, 2, 3, 5, 8, 9, 327, 641};
+    realtime         committed_at, first_code_at;
+    real             worst_dnl, worst_inl, allowance, sigma;
+    real             coefficient [4] = '{1.0, 2.0, 6.0, 22.0};
+    logic [3:0][7:0] pattern_a = {8'hc9, 8'h27, 8'hf3, 8'h11};
+    logic [3:0][7:0] zero = '0;
+    logic [3:0][7:0] committed, expected, reference, found, old;
+    bit              old_valid, took, kept;
+
+    // array errors inside the calDAC range, offset, reset injection, calDAC gain and noise
+    set_array(-0.08, 0.12, -0.6, 0.9, -1.2, 1.2, 0.1);
+    cal_step   = 0.25 * 1.03;
+    offset_lsb = 3.2;
+    inject_lsb = 0.3;
+    noise_lsb  = 0.1;
+    load_terms(pattern_a);
+
+    // full calibration, started in the middle of a conversion
+    @(posedge data_valid);
+    repeat (7) @(negedge clk);
+    schedule_armed = 1'b1;
+    calibrate(clocks);
+    committed_at = $realtime;
+    @(posedge data_valid);
+    first_code_at = $realtime;
+    repeat (2) @(posedge clk);
+    schedule_armed = 1'b0;
+    schedule_on = 1'b0;
+    check(clocks == CAL_CLOCKS, $sformatf("calibration took %0d clocks", clocks));
+    check(schedule_errors == 0, $sformatf("calibration schedule, %0d clocks off", schedule_errors));
+    check(null_errors == 0, $sformatf("%0d nulls away from the stand-in's", null_errors));
+    check(int'((first_code_at - committed_at) / PERIOD + 0.5) == 16,
+          $sformatf("first code %.2f clocks after the commit",
+                    (first_code_at - committed_at) / PERIOD));
+    check(terms_valid === 1'b1 && cal_aborted === 1'b0 && cal_saturated === 1'b0,
+          "a clean calibration commits and sets no flag");
+    $display("first pair of bit 9: c_AB %0d, c_BA %0d, r_9 %.1f codes (stand-in %.2f)", nulls[0],
+             nulls[1], real'(nulls[0] - nulls[1]) / 2.0,
+             (ideal_null(10'd512, 10'd511) - ideal_null(10'd511, 10'd512)) / 2.0);
+
+    // the same arithmetic from the 64 nulls seen on the cal bus, rounded half up
+    read_terms(committed);
+    begin
+      real below, exact;
+      int  sum;
+      below = 0.0;
+      for (int k = 0; k < 4; k++) begin
+        sum = 0;
+        for (int r = 0; r < 8; r++)
+          sum += nulls[8 * r + 2 * (3 - k)] - nulls[8 * r + 2 * (3 - k) + 1];
+        exact = real'(sum - 64) + below;
+        below += exact;
+        expected[k] = 8'(int'($floor(exact / 16.0 + 0.5)));
+      end
+      check(committed == expected, $sformatf("terms %s, from the nulls %s", terms_text(committed),
+                                             terms_text(expected)));
+    end
+
+    // terms against the stand-in: rounding, plus three sigma of noise and null quantisation
+    sigma = $sqrt(((noise_lsb / cal_step) ** 2 + 1.0 / 12.0) / 16.0);
+    for (int k = 0; k < 4; k++) begin
+      allowance = 1.0 + 3.0 * sigma * $sqrt(coefficient[k]);
+      $display("term of bit %0d: %0d codes, stand-in %.2f, allowed %.2f", k + 6,
+               $signed(committed[k]), true_term(k + 6), allowance);
+      check(magnitude(real'($signed(committed[k])) - true_term(k + 6)) <= allowance,
+            $sformatf("term of bit %0d against the stand-in", k + 6));
+    end
+
+    // DNL of the corrected stand-in over the whole range, noise off
+    noise_lsb = 0.0;
+    measure_dnl(-530.0, 530.0, worst_dnl, worst_inl);
+    $display("corrected stand-in: worst DNL %.3f LSB, worst end-point INL %.3f LSB", worst_dnl,
+             worst_inl);
+    check(magnitude(worst_dnl) <= 0.5, $sformatf("DNL after calibration %.3f LSB", worst_dnl));
+
+    // without the terms the errors show at the mid-scale carry
+    load_terms(zero);
+    measure_dnl(-16.0, 16.0, worst_dnl, worst_inl);
+    $display("the same without terms, 32 LSB around mid-scale: worst DNL %.3f LSB", worst_dnl);
+    check(magnitude(worst_dnl) > 0.5, "the stand-in's errors show without terms");
+
+    // noiseless reference calibration for the cases below
+    calibrate(clocks);
+    read_terms(reference);
+    check(reference != pattern_a, "reference terms differ from the pattern");
+    $display("reference terms %s", terms_text(reference));
+
+    // pd within a clock and a half of the commit edge: all four new terms or none
+    commits = 0;
+    keeps = 0;
+    for (int i = 0; i < 24; i++) begin
+      real delta;
+      delta = -1.5 + real'(i) / 8.0 + 1.0 / 16.0;
+      if (i % 2) begin
+        rst_n = 1'b0;
+        #(2 * PERIOD);
+        rst_n = 1'b1;
+        repeat (3) @(posedge clk);
+        for (int k = 0; k < 3; k++) write_term(k, pattern_a[k]);
+      end else begin
+        load_terms(pattern_a);
+      end
+      read_terms(old);
+      old_valid = terms_valid;
+      pulse_cal_start();
+      #(cal_edge0 + (642.0 + delta) * PERIOD - $realtime);
+      pd = 1'b1;
+      repeat (4) @(posedge clk);
+      pd = 1'b0;
+      repeat (4) @(posedge clk);
+      read_terms(found);
+      took = found == reference && terms_valid === 1'b1 && cal_aborted === 1'b0;
+      kept = found == old && terms_valid === old_valid && cal_aborted === 1'b1;
+      commits += took;
+      keeps += kept;
+      check(took || kept, $sformatf("pd %.3f clocks after edge 642: terms %s, terms_valid %b",
+                                    delta, terms_text(found), terms_valid));
+      check(took == (delta > 0.0),
+            $sformatf("pd %.3f clocks after edge 642 %s", delta, took ? "committed" : "aborted"));
+    end
+    $display("pd around the commit: %0d committed, %0d kept the old terms", commits, keeps);
+
+    // term writes are ignored while cal_busy is high
+    rst_n = 1'b0;
+    #(2 * PERIOD);
+    rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+    pulse_cal_start();
+    repeat (100) @(posedge clk);
+    load_terms(pattern_a);
+    read_terms(found);
+    check(found == zero && terms_valid === 1'b0, "term writes ignored while cal_busy");
+    wait (cal_busy === 1'b0);
+    #1;
+    read_terms(found);
+    check(found == reference && terms_valid === 1'b1,
+          "the calibration commits after ignored writes");
+
+    // pd in every phase of a direction, in the wait before the commit, and with the clock stopped
+    foreach (abort_at[i]) abort_by_pd(abort_at[i], 1'b0, pattern_a);
+    abort_by_pd(200, 1'b1, pattern_a);
+
+    // rst_n in the middle: aborted, terms cleared as by any reset
+    load_terms(pattern_a);
+    pulse_cal_start();
+    repeat (250) @(posedge clk);
+    rst_n = 1'b0;
+    #(2 * PERIOD);
+    check(cal_busy === 1'b0 && rst_top === 1'b0 && samp === 1'b0, "rst_n stops a calibration");
+    rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+    read_terms(found);
+    check(found == zero && terms_valid === 1'b0 && cal_aborted === 1'b1,
+          "rst_n in a calibration clears the terms and sets cal_aborted");
+    load_terms(pattern_a);
+
+    // a null on a rail: an offset that puts one on code 0, then a bit 7 error that puts one on 63
+    // (bit 9 is measured against bit 7, so its first null rails)
+    offset_lsb = 9.0;
+    calibrate(clocks);
+    read_terms(found);
+    $display("offset rail: stopped after %0d clocks", clocks);
+    check(clocks < CAL_CLOCKS && clocks % 10 == 0 && last_null == 6'd0 && cal_saturated === 1'b1
+          && cal_aborted === 1'b0 && found == pattern_a && terms_valid === 1'b1,
+          "a null on code 0 commits nothing and sets cal_saturated");
+    offset_lsb = 0.0;
+    set_array(0.0, 0.0, 0.0, -9.0, 0.0, 0.0, 0.0);
+    calibrate(clocks);
+    read_terms(found);
+    $display("weight rail: stopped after %0d clocks", clocks);
+    check(clocks == 10 && last_null == 6'd63 && cal_saturated === 1'b1 && found == pattern_a,
+          "a null on code 63 commits nothing and sets cal_saturated");
+
+    // terms beyond 8 bits commit nothing either
+    set_array(0.0, 0.0, 6.0, 12.0, 24.0, 48.0, 0.0);
+    cal_step = 0.25;
+    inject_lsb = 0.0;
+    calibrate(clocks);
+    read_terms(found);
+    $display("wide errors: term of bit 9 would be %.1f codes", true_term(9));
+    check(clocks == CAL_CLOCKS && cal_saturated === 1'b1 && cal_aborted === 1'b0
+          && found == pattern_a, "a term beyond 8 bits commits nothing");
+    set_array(-0.08, 0.12, -0.6, 0.9, -1.2, 1.2, 0.1);
+
+    // cal_start during pd is ignored, also when held high through the release
+    begin
+      bit busy_seen;
+      busy_seen = 1'b0;
+      pd = 1'b1;
+      repeat (3) @(posedge clk);
+      fork
+        begin
+          pulse_cal_start();
+          repeat (10) @(posedge clk);
+          cal_start <= 1'b1;
+          repeat (3) @(posedge clk);
+          pd = 1'b0;
+          repeat (30) @(posedge clk);
+          cal_start <= 1'b0;
+          repeat (3) @(posedge clk);
+        end
+        begin
+          @(posedge cal_busy);
+          busy_seen = 1'b1;
+        end
+      join_any
+      disable fork;
+      check(!busy_seen && cal_saturated === 1'b1 && cal_aborted === 1'b0,
+            "cal_start during pd is ignored and leaves the flags");
+    end
+  endtask
 
   real               inputs [9] = '{-600.2, -511.7, -100.4, -0.3, 0.3, 13.6, 255.5, 511.2, 700.9};
   logic signed [7:0] errors [4] = '{8'sd5, -8'sd3, 8'sd7, -8'sd9};
@@ -204,16 +645,19 @@ module newt_seq_tb;
     write_term(2, 8'sd100);
     convert(300.3, code);
     check(cal_saturated === 1'b1, "cal_saturated set by a saturated correction");
-    cal_start = 1'b1;
-    @(posedge clk);
-    @(posedge clk);
-    cal_start = 1'b0;
+    pulse_cal_start();
     check(cal_saturated === 1'b0, "cal_saturated cleared by cal_start");
+    wait (cal_busy === 1'b0);
+    write_term(3, 8'sd120);
+    write_term(2, 8'sd100);
     convert(300.3, code);
     check(cal_saturated === 1'b1, "cal_saturated set again");
     write_term(3, errors[3]);
     check(cal_saturated === 1'b0, "cal_saturated cleared by a term write");
 
+    calibration_cases();
+
+    $display("misses = %0d", misses);
     $display("failures = %0d", failures);
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;

@@ -53,6 +53,25 @@ def test_single_outlier_either_end():
         assert 0.5 * size < result["residue_lsb"] < size
 
 
+def test_residue_is_counted_in_the_fitted_step():
+    # The same 0.45 mV of residue is more LSB at a corner whose step is small
+    vin, code = sweep()
+    residues = {}
+    for step in (0.9 * LSB, 1.1 * LSB):
+        vdiff = nulled(vin, code, step=step)
+        vdiff[4] += 0.45e-3
+        result = charge.fit_residue(vin, code, vdiff)
+        assert result["worst_vin"] == pytest.approx(vin[4])
+        residues[step] = result["residue_lsb"]
+    assert residues[0.9 * LSB] / residues[1.1 * LSB] == pytest.approx(1.1 / 0.9, rel=0.02)
+
+
+def test_step_far_from_an_lsb_fails():
+    vin, code = sweep()
+    with pytest.raises(ValueError):
+        charge.fit_residue(vin, code, nulled(vin, code, step=0.1 * LSB))
+
+
 def test_post_prints_figures(tmp_path):
     vin, code = sweep()
     vdiff = nulled(vin, code)

@@ -1,6 +1,6 @@
 import pytest
 
-from meas.convert import (FIRST_CONVERSION, INPUTS, OVERLOAD_INPUTS, SAMPLE_TO_CODE, assign_codes,
+from meas.convert import (FIRST_CONVERSION, INPUTS, OVERLOAD_INPUTS, SAMPLE_TO_CODE, assign_codes, sampled_parasitic,
                           corrected_value, figures, input_schedule, overload_figures)
 
 
@@ -42,23 +42,38 @@ def test_corrected_value_counts_the_terms_of_set_bits():
     assert corrected_value(0, terms) == pytest.approx((3 - 2 + 5 - 6) / 4)
 
 
-def test_terms_applied_show_as_a_straight_line():
-    terms = (3, -2, 5, -6)
-    lsb = 2 * 1.0 * 0.96 / 1040
-    inputs = [-0.75, -0.1, -0.06, -0.03, 0.03, 0.09, 0.1, 0.75]
+def sar_codes(inputs, errors, terms, lsb):
+    """Codes of an ideal SAR whose bits 6 to 9 are off by errors (LSB), with terms on the calDAC."""
     codes = []
     for value in inputs:
-        # an ideal SAR whose top plates get the calDAC correction of the set bits
         d = 0
         for bit in range(9, -1, -1):
             trial = d | 1 << bit
+            array = sum(error for k, error in zip(range(6, 10), errors) if trial >> k & 1)
             correction = -sum(term for k, term in zip(range(6, 10), terms) if trial >> k & 1) / 4
-            if value / lsb + trial - 512 + correction <= 0:
+            if value / lsb + trial + array - 512 + correction <= 0:
                 d = trial
         codes.append(1023 - d)
-    lines = dict(line.split(" = ") for line in figures(inputs, codes, 1.0, terms))
+    return codes
+
+
+def test_calibrating_terms_give_a_straight_line():
+    errors, terms = (0.75, -0.5, 1.25, -1.5), (3, -2, 5, -6)
+    lsb = 2 * 1.0 * 0.96 / 1040
+    inputs = [-0.75, -0.1, -0.06, -0.03, 0.03, 0.09, 0.1, 0.75]
+    lines = dict(line.split(" = ") for line in figures(inputs, sar_codes(inputs, errors, terms, lsb), 1.0, terms))
     assert float(lines["inl8_lsb"]) < 0.6
     assert float(lines["inl8_raw_lsb"]) > 1.0
+
+
+def test_terms_that_miss_show_in_the_codes():
+    errors = (0.75, -0.5, 1.25, -1.5)
+    lsb = 2 * 1.0 * 0.96 / 1040
+    inputs = [-0.75, -0.1, -0.06, -0.03, 0.03, 0.09, 0.1, 0.75]
+    codes = sar_codes(inputs, errors, (0, 0, 0, 0), lsb)
+    lines = dict(line.split(" = ") for line in figures(inputs, codes, 1.0, (0, 0, 0, 0)))
+    assert float(lines["inl8_lsb"]) > 1.0
+    assert lines["inl8_lsb"] == lines["inl8_raw_lsb"]
 
 
 def test_overload_figures():
@@ -80,3 +95,22 @@ def test_overload_recovery_is_the_worse_side_in_both_orders():
 def test_overload_figures_need_their_inputs():
     with pytest.raises(ValueError):
         overload_figures(INPUTS, [0] * 8, 1.0)
+
+
+def test_inputs_spread_over_the_range():
+    assert min(INPUTS) == pytest.approx(-0.85) and max(INPUTS) == pytest.approx(0.85)
+    assert -0.1 in INPUTS and 0.1 in INPUTS
+    # nominal codes of the other four, and their SUB parts under a gain error of +-1 percent
+    lsb = 2 * 1.0 * 0.96 / 1040
+    for value in INPUTS:
+        if abs(value) in (0.1, 0.85):
+            continue
+        for gain in (0.99, 1.0, 1.01):
+            assert int(511.5 + value * gain / lsb) % 16 in (13, 14, 15, 0, 1, 2, 3)
+
+
+def test_sampled_parasitic_from_eta():
+    assert sampled_parasitic(1300.0, 0.96) == pytest.approx(54.17, abs=0.01)
+    assert sampled_parasitic(1300.0, 0.90) > sampled_parasitic(1300.0, 0.96)
+    with pytest.raises(ValueError):
+        sampled_parasitic(1300.0, 1.2)
