@@ -6,7 +6,7 @@ CONFIG   := signoff/newt.toml
 RTL      := rtl/newt_seq.sv rtl/newt_cal.sv rtl/newt_terms.sv rtl/newt_correct.sv
 BENCHES  := wake convert overload thd charge offset settle
 
-.PHONY: all deps rtl benches gds test lint logic reset unit signoff crossings calibrate $(BENCHES) clean
+.PHONY: all deps rtl benches gds layout-picture test lint logic reset unit signoff crossings calibrate $(BENCHES) clean
 
 all: deps rtl benches gds
 
@@ -41,6 +41,10 @@ gds: build/gds/newt_cdac.gds
 build/gds/newt_cdac.gds: layout/newt_cdac.py
 	@mkdir -p $(@D)
 	$(LAYOUT_PYTHON) layout/newt_cdac.py $@
+
+# The layout picture in doc/, made from the GDS and committed
+layout-picture: build/gds/newt_cdac.gds
+	$(LAYOUT_PYTHON) layout/newt_cdac_png.py $< doc/newt_cdac_layout.png
 
 # One bench at one corner: make wake CORNER=ss_cold
 $(BENCHES): all

@@ -208,13 +208,76 @@ term_sel[1:0], term_wdata[7:0], term_we,        -      retained-term port, sampl
 term_rdata[7:0]                                        edge of clk
 ==============================================  =====  =============================================
 
+Array layout
+------------
+
+One side's array is drawn by layout/newt_cdac.py, a short klayout.db script. The 65 units sit in
+a 5 x 13 grid inside a ring of 40 dummy units whose plates are both tied to VSSA, so LVS drops
+them. The placement is point-symmetric about the centre, with bit 4 in the middle, SUB and CAL on
+either side of it, and the other bits placed outwards in mirrored pairs, so every bit's centroid
+is the array's centre (the script asserts it). The top plates are joined by a met4 band over each
+row and leave through a gap in the dummy ring. Each unit's bottom plate reaches a met2 track of
+its bit through a met3 stub, and the tracks end in per-bit met3 pins on the left edge, away from
+the top-plate net. The array is 4591 um2.
+
+.. image:: newt_cdac_layout.png
+
+The kit has no gradient model, so extraction sees the common-centroid placement only through its
+wiring. Random mismatch is still drawn for every extracted unit, and the model's 20-seed DNL row
+will judge it. signoff/cdac.toml checks the drawn array alone: DRC in KLayout and Magic, LVS,
+and the weights of bits 5, 4 and SUB, which are not calibrated, against their ideal ratios
+(small-signal transfers on the extracted array with a 60 fF top-plate load, without mismatch).
+Every bench of signoff/newt.toml simulates both arrays from this extraction. The extraction adds
+about 0.8 fF of met4-to-met3 coupling per unit from the bottom plates to TOP, which scales every
+weight alike, and about 15 fF from TOP to VSSA. The wire loads left in analog/newt_core.spice are
+the runs outside the array.
+
 Simulation
 ----------
 
-The whole converter is simulated in ngspice with every analog block on transistors. The
-sequencer runs inside ngspice through the XSPICE d_cosim model, compiled by Verilator through
-ngspice's vlnggen script, with one input vector and one output vector. The host pins come from a
-d_source vector file that meas/hostvec.py writes. Bridge edges are set in every deck.
+The whole converter is simulated in ngspice with every analog block on transistors and the
+arrays extracted. The sequencer runs inside ngspice through the XSPICE d_cosim model, compiled
+by Verilator through ngspice's vlnggen script, with one input vector and two output vectors of
+31 and 12 bits (vlnggen's shim reads bit 31 and up of an output port wrongly). The host pins come
+from a d_source vector file that meas/hostvec.py writes. Bridge edges are set in every deck.
+
+Every whole-converter deck includes benches/harness.spice (supplies, host bias, input resistors,
+the core and the bridges into its boundary cells), and the decks that run the sequencer add
+benches/harness_seq.spice. The wake deck takes its pd, release and current-window times from
+build/benches/wake_times.spice, which meas/hostvec.py writes together with the vector file. The
+command benches (convert, overload, calnull and the calibration record) write their decks around
+the same two files, so only the stimulus differs between them.
+
+Weights run
+-----------
+
+The convert bench starts with a weights run of the same harness, core netlist, corner and seed.
+A d_source drives the analog controls through the same bridges in place of the sequencer, so no
+kit instance is added and every mismatch draw stays where it was. For each bit k the top plates
+are reset to VREF in state A (bit k high, lower bits low, SUB 0), the reset is released, and the
+array switches to state B (bit k low, bits 4 to k-1 high, SUB 15). Both states sit within about
+1 LSB of balance, so the preamp sees the step exactly as the SAR does, and the change of the
+top-plate difference gives W_k - R_k. The SUB unit (0 to 15) and the CAL unit (16 to 48) are
+stepped alone. From these the run computes every weight in LSB (1040 times its transfer over the
+sum of all 65), the calDAC step, and the four terms by the engine's own recursion. The convert
+bench loads those terms through the term port and then converts its eight inputs. Both runs print
+every unit capacitance, and the bench fails if any differs, because a kit instance more or less
+ahead of the core would shift every AGAUSS draw.
+
+The transfers are taken in hold, with the preamp connected, so their sum (eta_weights, 0.906 at
+tt) is smaller than the eta of the convert bench's line (0.963), which the input charge sets at
+the sampling edge while the preamp is parked. The convert bench prints both top-plate parasitics
+(139 fF in hold and 52 fF at sampling at tt, from the runs in the convert bench at tt). The
+difference is the preamp's input, and it cancels in the weight ratios and the terms.
+
+Calibration null bench
+----------------------
+
+The calnull bench runs the whole converter through one conversion of +0.88 V, raises cal_start,
+reads the two null codes of bit 9's first pair off the calDAC bus (clocks 9 and 19 of the
+engine), aborts the calibration with pd, converts -0.88 V and repeats. Its rows ask every null
+code to stay at least 4 codes inside 0 to 63, and r_9 of the two pairs to agree within a quarter
+LSB, so that the top-plate reset leaves no memory of a near-full-scale conversion.
 
 Changes from the plan
 ---------------------

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed three times by reviewers who had only the NEWT specification and the plan
-in front of them. They worked cases through it by reading and hand calculation, and reported
+in front of them, and the first circuit and the changed plan were reviewed after that. They worked cases through it by reading and hand calculation, and reported
 only faults that they could show with a failing case. The first review came before any design
 work (R1 to R9), a second one read the same plan again (S1 to S4), and a third one read the plan
 as built, with its changes (N1 to N8). The tables below keep each fault, what we did about it,
@@ -42,23 +42,26 @@ First review of the plan
      - major
      - Model weights taken from the array alone miss 40 to 60 fF of top-plate parasitics, so
        model and transistor codes differ by 13 to 19 LSB at +0.8 V.
-     - Weights and eta will come from small-signal transfers of the whole top-plate node.
-     - Open: model_agreement comes with the model. The convert bench already measures eta on
-       the whole converter (0.961 at tt).
+     - The weights run measures every weight on the whole top-plate node at balance, and the
+       convert bench measures eta on the whole converter.
+     - Open: model_agreement comes with the model, which will take its weights from the weights
+       run.
    * - R4
      - major
      - rst_n started a 40 us calibration before every bench.
      - rst_n clears the terms and terms_valid and starts nothing. Writing all four terms sets
        terms_valid. Writes are ignored while cal_busy is high.
-     - logic testbench (term pattern, rst_n clears the terms); wake and convert load their terms
-       through the term port. The write-during-calibration case is open until the engine exists.
+     - logic testbench (term pattern, rst_n clears the terms, term writes ignored while
+       cal_busy is high); wake and convert load their terms through the term port.
    * - R5
      - major
      - pd in the middle of a calibration leaves rail-bound terms with terms_valid set, or drops
        the calibration unannounced.
      - Calibration works in scratch registers, commits all four terms at its end, and pd or
        rst_n abort it with cal_aborted set.
-     - Open: comes with the calibration engine.
+     - logic testbench (pd in every phase of a null, in the wait before the commit and with the
+       clock stopped; rst_n in the middle of a calibration); calnull bench (pd abort on
+       transistors).
    * - R6
      - major
      - pd reached the analog blocks only through clocked flops, so a host that stops the clock
@@ -71,8 +74,9 @@ First review of the plan
      - A 16 mV comparator offset pushes a calibration null onto calDAC code 0 with no flag.
      - Offset budget 3 sigma under 8 mV; a null on code 0 or 63 commits nothing and sets
        cal_saturated.
-     - offset bench (comparator_offset, sigma 1.94 mV at tt over 20 seeds). The rail case of the
-       engine is open.
+     - offset bench (comparator_offset at tt, comparator_offset_corners at ss_cold and ff_hot);
+       logic testbench (an offset that puts a null on code 0 and a weight error that puts one on
+       63, nothing committed, cal_saturated set).
    * - R8
      - minor
      - The LSB was written with 1024 instead of 1040, and the noise budget carried the sampler
@@ -103,11 +107,11 @@ Second review of the plan
      - No transistor run turns the top-plate reset on or measures a calibration null. A weak or
        undriven reset leaves a residue of a near-full-scale conversion that pushes the null past
        the calDAC range or differs between the AB and BA measurements.
-     - Not built yet. The reset switch was sized so that it settles a top plate from 1.48 V or
-       0.32 V to within 0.1 mV of VREF in one clock at ss_cold (a block run, not a committed
-       bench).
-     - Open: a whole-converter run of one AB/BA pair for bit 9 after a near-full-scale
-       conversion, at every corner, against the model, comes with the calibration engine.
+     - Fixed: the engine holds the reset for two clocks. The top_reset bench settles both top
+       plates from 1.43 V and 0.31 V to VREF within its one clock at every corner and crossing.
+     - calnull bench at every corner with two seeds (rows calibration_null_range and
+       calibration_null_history); top_plate_reset row. The comparison with the model comes with
+       the model.
    * - S2
      - major
      - A comparator with 5 mV of offset sigma passes every row, yet a 2.5-sigma part cannot be
@@ -128,10 +132,10 @@ Second review of the plan
      - major
      - pd within a few hundred picoseconds of the commit edge loads some term bits and not
        others, and terms_valid stays high.
-     - Not built yet. Rule for the engine: raw pd gates only the analog controls; the sequencer
-       sees pd through its synchroniser, and a calibration commits only after synchronised pd
-       has stayed low for three clocks after the last comparator decision.
-     - Open: comes with the calibration engine.
+     - Fixed: raw pd gates only the analog controls. The engine sees pd one flop after the
+       synchroniser and commits at edge 643 only if synchronised pd was low at edges 639 to 642.
+     - logic testbench: pd at 24 times from 1.5 clocks before to 1.5 clocks after edge 642 gives
+       all four new terms and terms_valid, or none.
 
 Review of the plan as built
 ---------------------------
@@ -166,9 +170,9 @@ Review of the plan as built
      - major
      - With its n-well on VDDA, the lvt reset PMOS gains 0.16 to 0.25 V of body effect and has
        little overdrive at 1.0 V.
-     - Measured on the block, the 5/0.35 device settles 1.48 V and 0.32 V to VREF within 0.1 mV
-       in one clock at ss_cold. The crossing at 1.98 V and -40 C was not run.
-     - Open: the reset run of S1, and the crossing run.
+     - The 5/0.35 device settles both top plates to VREF within 0.013 mV in one clock at the
+       1.98 V, -40 C crossing, the worst case found.
+     - top_plate_reset row at every corner; the crossing run of the top_reset bench.
    * - N4
      - minor
      - A term written in the middle of a conversion changes the correction between bit
@@ -202,3 +206,97 @@ Review of the plan as built
      - Already handled: every settling and current figure comes from simulation with the kit's
        model.
      - settle and wake benches.
+
+Review of the first circuit
+---------------------------
+
+The first transistor cut was read netlist by netlist, run in a clean clone and run again at
+corners and inputs that no bench used. No blocker was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Status and fix
+     - Covered by
+   * - F1
+     - major
+     - Fixed terms calibrate no mismatch seed, so at ss_cold with a seed eight other DC inputs
+       gave 0.92 LSB against the convert limit of 1.
+     - Fixed: the convert bench runs a weights run of its own netlist first and loads the terms
+       that calibrate it. The eight inputs now spread from -0.85 V to +0.85 V.
+     - convert_typical and convert_corners; make calibrate compares the engine's terms with the
+       weights run's.
+   * - F2
+     - major
+     - No calibration engine, so no transistor run had calibrated.
+     - Fixed: newt_cal runs the AB/BA nulls in interleaved rounds with the commit rule of S4.
+     - logic testbench (156 checks); calnull bench at every corner with two seeds; make calibrate.
+   * - F3
+     - minor
+     - The offset spread was taken at tt only, and the preamp gain falls to 6.8 at ff_hot.
+     - Fixed: own rows at ss_cold and ff_hot, 20 seeds each, sigma at most 2.7 mV.
+     - comparator_offset_corners (1.95 mV at ss_cold and 2.11 mV at ff_hot in development runs).
+   * - F4
+     - minor
+     - The charge residue was scaled by a fixed eta, and the settle bench compared with the value
+       79 ns after the step.
+     - Fixed: the residue is divided by the fitted DAC step, and the settle bench compares each
+       output with its level from the operating point (the string taps, or VREF and VSSA).
+     - sampling_charge and string_settling rows.
+   * - F5
+     - minor
+     - The top plates overshoot to 1.535 V for under 1 ns at the first bit step at 1.0 V common
+       mode, where the reset PMOS leaks more.
+     - Left as it is: the excursion removes under 1e-4 LSB of charge. The range and the leakage
+       are stated in the design description.
+     - overload bench.
+   * - F6
+     - minor
+     - The whole-converter harness was written twice, and the wake deck repeated the sequence
+       times by hand.
+     - Fixed: benches/harness.spice and benches/harness_seq.spice are shared by every
+       whole-converter run, and meas/hostvec.py writes the wake times as .param lines.
+     - wake, convert, overload, calnull and the calibration record.
+
+Review of the changed plan
+--------------------------
+
+The interleaved calibration order, the weights run and the drawn array were read by one more
+reviewer with the specification and the plan, by hand calculation only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Status and fix
+     - Covered by
+   * - G1
+     - major
+     - A full-VREF step reads the preamp's Miller capacitance in full for bit 4 and hardly at all
+       for bit 9, so bit 9 would read several LSB wrong.
+     - Fixed: every step of the weights run goes from one balanced state to another (bit k
+       against the bits below it), so the preamp stays linear. The eta of the conversion comes
+       from the convert bench's line. The two etas differ by the preamp's input capacitance,
+       which only the hold state sees, and that capacitance cancels in the weights.
+     - convert bench (weights, both parasitics); the small-signal transfers of the extracted array
+       alone in signoff/cdac.toml give the same weights within 0.08 LSB for bits 9 to 4 and SUB.
+   * - G2
+     - minor
+     - The array's row would be decided by the seed, or see only wiring.
+     - Fixed: the drawn array is judged without mismatch against the ideal ratios, and the docs
+       say that the kit has no gradient model.
+     - uncorrected_weights in signoff/cdac.toml; the planted layout fault.
+   * - G3
+     - major
+     - One kit instance more or less ahead of the core shifts every AGAUSS draw, so loaded terms
+       would calibrate another array without warning.
+     - Fixed: the weights run differs from the conversion run only in XSPICE stimulus, and both
+       print all 130 unit capacitances. The bench fails on any difference.
+     - convert bench.

@@ -1,4 +1,4 @@
-"""Picture of the drawn array for the documentation."""
+"""Picture of the drawn array for the documentation (writes doc/newt_cdac_layout.png, committed)."""
 
 import os
 import sys
