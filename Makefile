@@ -4,7 +4,7 @@ PYTHON   ?= python3
 CORNER   ?= tt
 CONFIG   := signoff/newt.toml
 RTL      := rtl/newt_seq.sv rtl/newt_cal.sv rtl/newt_terms.sv rtl/newt_correct.sv
-BENCHES  := wake convert overload thd charge offset settle
+BENCHES  := wake convert overload calnull thd charge offset settle top_reset
 
 .PHONY: all deps rtl benches gds layout-picture test lint logic reset unit signoff crossings calibrate $(BENCHES) clean
 

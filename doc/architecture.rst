@@ -145,7 +145,8 @@ Cell                    Contents
 newt_sampler            two bootstrapped lvt NMOS switches, boost capacitors charged whenever
                         samp is low, cross-coupled off dummies, lvt PMOS top-plate reset to VREF
                         with the n-wells on VDDA
-newt_cdac               one side: 63 binary units, the SUB and CAL units
+newt_cdac               one side: 63 binary units, the SUB and CAL units, drawn as a
+                        common-centroid array in a dummy ring (layout/newt_cdac.py)
 newt_drivers            bottom-plate inverters for both arrays between VREF and VSSA (lvt, PMOS
                         n-wells on VREF), the N side inverted locally
 newt_substring          16-segment res_high_po string with an lvt header, two-level one-hot
@@ -294,6 +295,11 @@ Changes from the plan
 - rst_n sets cal_aborted whether or not a calibration was running, because no state survives a
   reset that could tell.
 - The top-plate reset lasts two clocks in each null, where the plan has one.
+- The plan takes eta from the same small-signal transfers as the weights. The transfers are
+  taken in hold, where the preamp loads the top plates, so their sum is about 6 percent below
+  the eta that sets the input scale at the sampling edge. The weights run therefore gives the
+  weights and terms, and eta comes from the convert bench's line.
+- cal_start also ends a conversion under way, and a rising cal_start is the only one taken.
 - In ngspice the sequencer runs through Verilator instead of Icarus. Icarus through d_cosim
   (ivlng) never got past time zero with this sequencer, while its registers were still unknown.
   Icarus still runs the logic testbench and the reset test.

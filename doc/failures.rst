@@ -123,3 +123,11 @@ Status outputs of the cosimulation read wrong
   Their order in ngspice's vector is the one in vlnggen's generated outputs.h, which the
   Makefile compares with rtl/newt_cosim.ports. A second sequencer instance in another d_cosim
   was tried first and crashed ngspice, because both libraries define the same Verilated model.
+
+Planted preamp fault crashed the charge post
+  Dividing the charge residue by the fitted DAC step first came with a guard that refused any
+  step outside half to twice the nominal LSB. With the preamp enable tied off, the sampled charge
+  bends the fit so far that the step falls to 0.43 to 1.42 mV, so the post raised an error, and
+  the sign-off counts a crash as no catch. The guard now refuses only a step under 1 percent of
+  an LSB (nulls that do not follow the code), and the faulty runs read 3.4 to 5.3 LSB of residue
+  against the 0.25 LSB limit.

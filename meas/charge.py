@@ -40,10 +40,11 @@ def fit_residue(vin, code, vdiff):
     residue = vdiff - basis @ coefficients
     worst = int(np.argmax(np.abs(residue)))
 
-    # The fitted DAC step is the LSB of this corner, so eta needs no assumption
+    # The fitted DAC step is the LSB of this corner, so eta needs no assumption. A gross error
+    # in the sampled charge bends the step too, and the residue then reads large, as it should.
     step = abs(coefficients[1])
-    if not 0.5 * LSB_V < step < 2.0 * LSB_V:
-        raise ValueError(f"fitted DAC step {step * 1e3:.4f} mV is no LSB of this converter")
+    if not step > 0.01 * LSB_V:
+        raise ValueError(f"fitted DAC step {step * 1e3:.4f} mV: the nulls do not follow the code")
     return {
         "gain": coefficients[0],
         "step_v": coefficients[1],

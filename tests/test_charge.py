@@ -66,10 +66,17 @@ def test_residue_is_counted_in_the_fitted_step():
     assert residues[0.9 * LSB] / residues[1.1 * LSB] == pytest.approx(1.1 / 0.9, rel=0.02)
 
 
-def test_step_far_from_an_lsb_fails():
+def test_flat_nulls_fail():
     vin, code = sweep()
     with pytest.raises(ValueError):
-        charge.fit_residue(vin, code, nulled(vin, code, step=0.1 * LSB))
+        charge.fit_residue(vin, code, nulled(vin, code, step=0.001 * LSB))
+
+
+def test_bent_step_reads_a_large_residue():
+    # A charge error as large as the planted enable fault halves the fitted step
+    vin, code = sweep()
+    vdiff = nulled(vin, code, step=0.45 * LSB) + 2 * LSB * np.sign(vin) * np.abs(vin) ** 0.5
+    assert charge.fit_residue(vin, code, vdiff)["residue_lsb"] > 0.25
 
 
 def test_post_prints_figures(tmp_path):

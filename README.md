@@ -20,79 +20,103 @@ reference, a 10 uA bias current and a 16 MHz clock from the host.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit df1e230, whose
-`signoff run signoff/newt.toml` ended SIGNOFF OPEN (every failing item is on the pending list).
-All are schematic simulations in ngspice with every analog block on transistors, the kit's
-junction areas and estimated wire loads. Nothing is drawn or extracted yet, and the real-number
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 23199e5, whose
+`signoff run` ended SIGNOFF PASS on signoff/cdac.toml and SIGNOFF FAIL on signoff/newt.toml.
+That failure was a planted fault whose bench crashed instead of failing its row (see the design
+failures); it is mended in the next commit, which changes no figure. Every open item is on the
+pending list. The figures are ngspice simulations of the whole converter or its blocks with every
+analog block on transistors from its schematic, the kit's junction areas and estimated wire loads,
+and both capacitor arrays extracted from their drawn layout (capacitance only). The real-number
 model does not exist yet, so the rows that the specification judges on the model are not
 measured.
 
 | Figure | Limit | Result | Corners |
 |---|---|---|---|
 | Wake-up, pd release to the first code within 1 LSB | at most 2 us (stretch 1.5) | 1.09 us | all four |
-| Power-down current, VDDA and VREF | at most 3 uA | 0.0095 uA | ff_hot |
-| Active current, VDDA, VREF and boundary cells | at most 700 uA | 52.7 uA (logic not counted yet) | tt |
-| Sampler THD, 0.9 V peak, 484 kHz | at most -66 dBc | -100.3 dBc worst (ss_cold), -102.5 at tt | all four |
-| Eight DC codes against their best line, terms loaded | at most 1 LSB | 0.68 LSB at tt | tt |
-| The same with mismatch, two seeds a corner | at most 1 LSB | 0.68 LSB worst (tt, seed 2) | all four |
+| Power-down current, VDDA and VREF | at most 3 uA | 0.0093 uA | ff_hot |
+| Active current, VDDA, VREF and boundary cells | at most 700 uA | 53.1 uA (logic not counted yet) | tt |
+| Sampler THD, 0.9 V peak, 484 kHz | at most -66 dBc | -98.7 dBc worst (ss_cold), -99.3 at tt | all four |
+| Eight DC codes against their best line, own terms loaded | at most 1 LSB | 0.24 LSB at tt | tt |
+| The same with mismatch, two seeds a corner | at most 1 LSB | 0.52 LSB worst (ff_hot, seed 1) | all four |
 | Codes at +-1.4 V, 1.0 V common mode | 1023 and 0 | 1023 and 0, no change of the next code | all four |
-| Comparator offset, sigma of 20 seeds | reported | 1.94 mV | tt |
-| Comparator noise, input referred, estimate from .noise | at most 250 uV (own row) | 121 uV at tt, 166 uV at ff_hot | all four |
-| Sampling-charge residue | at most 0.25 LSB (own row) | 0.032 LSB worst | all four |
-| String and driver settling in 28 ns | at most 0.1 LSB (own row) | 0.036 LSB worst (ss_cold) | all four |
-| eta and full scale, from the convert bench's best line | reported | 0.961 and 1.892 V at tt, 0.954 and 1.879 V at ff_hot | all four |
+| First calibration pair of bit 9 after +-0.88 V: null codes inside 0..63 | at least 4 codes from a rail (own row) | 23 codes | all four, two seeds |
+| r_9 after +0.88 V against r_9 after -0.88 V | at most 1 quarter LSB (own row) | 0 | all four, two seeds |
+| Comparator offset, sigma of 20 seeds | reported | 1.96 mV | tt |
+| Comparator offset, sigma of 20 seeds | at most 2.7 mV (own row) | 1.95 mV at ss_cold, 1.99 mV at ff_hot | ss_cold, ff_hot |
+| Comparator noise, input referred, estimate from .noise | at most 250 uV (own row) | 166 uV worst (ff_hot) | all four |
+| Sampling-charge residue | at most 0.25 LSB (own row) | 0.13 LSB worst (ff_hot) | all four |
+| String and driver settling in 28 ns | at most 0.1 LSB (own row) | 0.038 LSB worst (ss_cold) | all four |
+| Top-plate reset from 1.43 V and 0.31 V in one clock | at most 0.1 mV (own row) | 0.018 mV worst (ss_cold) | all four |
+| Drawn array, uncorrected weights (bits 5, 4, SUB) | at most 0.2 LSB (own row, extracted, no mismatch) | 0.047 LSB worst (ff_hot) | tt, ss_cold, ff_hot |
+| Drawn array, DRC and LVS | clean, match | clean, match; 4591 um2 | |
+| eta and full scale, from the convert bench's line | reported | 0.963 and 1.896 V at tt, 0.956 and 1.883 V at ff_hot | all four |
 | DNL, INL and SNDR after calibration, model agreement | see the specification | not measured: the model is not built | |
+
+Two records run outside CI, with their results in doc/records.rst: one full calibration of the
+whole converter on transistors (`make calibrate`), and the block benches at the crossings of the
+supply, temperature and passive ranges (`make crossings`).
 
 ## Getting started
 
 The project needs these tools on the machine: `signoff`, the sign-off command that judges every
 row (only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is
 on the pending list), ngspice 45 with XSPICE and its vlnggen script, Verilator, Icarus Verilog,
-Python 3 with numpy and pytest, and the SKY130 PDK under `$PDK_ROOT`. Two commands do all the
-set-up on a fresh machine and run the work:
+Magic and Netgen (which `signoff` uses for the drawn array), Python 3 with numpy and pytest, the
+klayout Python module, and the SKY130 PDK under `$PDK_ROOT`. Two commands do all the set-up on a
+fresh machine and run the work:
 
 ```
-make convert    # builds the sequencer and runs the whole converter on eight DC inputs at tt
+make wake       # builds everything and runs the whole converter through a power-down at tt
 make test       # unit tests of the measurement code, lint, logic testbench and reset test
 ```
 
-`make BENCH CORNER=ss_cold` runs any bench (wake, convert, overload, thd, charge, offset, settle) at one
-corner, and `make signoff` runs the whole sign-off. `.ci/run` builds everything from source,
-runs `make test`, then `signoff run` on every configuration in signoff/ and fails on SIGNOFF FAIL.
-What is not met or not built yet is listed, with its reason, in signoff/pending.
+`make wake` prints the wake-up time and both supply currents and ends with every row of the
+bench met. `make BENCH CORNER=ss_cold` runs any bench (wake, convert, overload, calnull, thd,
+charge, offset, settle, top_reset) at one corner. `make convert` prints its eight codes and every
+figure of the weights run, and then ends with make's Error 1, because the model_agreement row of
+that bench has no figure until the real-number model exists. `make signoff` runs the whole
+sign-off. `.ci/run` builds everything from source, runs `make test`, then `signoff run` on every
+configuration in signoff/ and fails on SIGNOFF FAIL. What is not met or not built yet is listed,
+with its reason, in signoff/pending.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | analog/ | one leaf cell a file, and newt_core.spice, which wires them with the boundary cells and wire loads |
-| rtl/ | the sequencer (newt_seq), its term registers and correction adder, and the d_cosim wrapper |
+| layout/ | the klayout.db script that draws one side's capacitor array, and the script of its picture |
+| rtl/ | the sequencer (newt_seq), its calibration engine (newt_cal), term registers and correction adder, and the d_cosim wrapper |
 | tb/ | the sequencer's self-checking testbench and its reset test (Icarus) |
-| benches/ | ngspice decks of the benches |
-| meas/ | measurement and bench-generation code (host vectors, codes, best line, THD, wake time) |
+| benches/ | ngspice decks of the benches and the shared whole-converter harness |
+| meas/ | measurement and bench-generation code (host vectors, codes, best line, weights, THD, wake time, calibration nulls) |
 | tests/ | pytest tests of meas/, and tests/faults/ with the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design description, the design review and the design failures |
+| signoff/ | the sign-off configurations (newt.toml, and cdac.toml for the drawn array), the locked limits and the pending list |
+| crossings/, records/ | configurations of the records that run outside CI (`make crossings`, `make calibrate`) |
+| doc/ | the design description, the design review, the design failures and the records |
 
 ## Benches
 
 | Bench | What it runs | Run time at tt |
 |---|---|---|
-| wake | whole converter: terms written, five conversions, pd for 1 us with the clock stopped, release | 318 s |
-| convert | whole converter: eight DC inputs, one conversion each, terms loaded | 399 s |
-| overload | whole converter at 1.0 V common mode: +-0.1 V around inputs of +-1.4 V, then +-0.88 V | 288 s |
-| thd | sampler, both arrays, drivers, strings and the parked preamp: 64 held samples | 253 s |
-| charge | sampler, arrays, drivers, strings and the real preamp: 11 inputs, each brought to balance | 81 s |
-| offset | preamp and latch on the arrays: binary search at 0.9 V and 1.0 V common mode, .noise | 26 s |
-| settle | strings, selectors, drivers and unit loads: 45 code steps | 119 s |
+| wake | whole converter: terms written, five conversions, pd for 1 us with the clock stopped, release | 296 s |
+| convert | weights run (1.06 us), then the whole converter on eight DC inputs with the terms that calibrate its netlist | 184 s |
+| overload | whole converter at 1.0 V common mode: +-0.1 V around inputs of +-1.4 V, then +-0.88 V | 162 s |
+| calnull | whole converter: +0.88 V, bit 9's first null pair, pd abort, -0.88 V, the pair again | 121 s |
+| thd | sampler, both arrays, drivers, strings and the parked preamp: 64 held samples | 259 s |
+| charge | sampler, arrays, drivers, strings and the real preamp: 11 inputs, each brought to balance | 63 s |
+| offset | preamp and latch on the arrays: binary search at 0.9 V and 1.0 V common mode, .noise | 16 s |
+| settle | strings, selectors, drivers and unit loads: 45 code steps | 93 s |
+| top_reset | sampler, arrays and comparator: one clock of top-plate reset from both ends of the range | 1 s |
+| cdac (signoff/cdac.toml) | the extracted array alone: small-signal transfers of every bit | 1 s |
 
-The run times are wall times of single-threaded ngspice runs in that CI run, with eight runs
-sharing eight cores, so they vary by a minute from run to run. The whole CI run took about
-24 minutes.
+The run times are wall times of single-threaded ngspice runs in that CI run, with up to eight
+runs sharing eight cores. The whole CI run took 17.5 minutes.
 
-The convert bench loads nonzero terms (3, -2, 5, -6 quarter LSB for bits 6 to 9) through the term
-port. The array on the schematic has no weight error, so those terms bend the raw codes by up to
-1.5 LSB. The bench therefore prints two figures: inl8_raw_lsb, the raw codes against their best
-line, and inl8_lsb, where each code stands for the input that it represents once the terms of its
-set bits are counted. A small inl8_lsb with a large inl8_raw_lsb shows that the terms were
-applied, and applied with the right sign.
+The convert bench first runs the weights run on the same harness, core netlist, corner and seed.
+A d_source drives the analog controls in place of the sequencer and steps each bit against the
+bits below it at balance, which gives every weight, the calDAC step and the four terms by the
+calibration engine's recursion. Those terms are loaded through the term port before the eight DC
+conversions. The calDAC has then corrected each code, so inl8_lsb fits the codes as they are, and
+inl8_raw_lsb counts the terms back out to show the array before calibration. Both runs print
+every unit capacitance, and the bench fails if they differ. The wake and overload benches load
+the fixed terms 3, -2, 5 and -6 quarter LSB.
