@@ -20,15 +20,14 @@ reference, a 10 uA bias current and a 16 MHz clock from the host.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 23199e5, whose
-`signoff run` ended SIGNOFF PASS on signoff/cdac.toml and SIGNOFF FAIL on signoff/newt.toml.
-That failure was a planted fault whose bench crashed instead of failing its row (see the design
-failures); it is mended in the next commit, which changes no figure. Every open item is on the
-pending list. The figures are ngspice simulations of the whole converter or its blocks with every
-analog block on transistors from its schematic, the kit's junction areas and estimated wire loads,
-and both capacitor arrays extracted from their drawn layout (capacitance only). The real-number
-model does not exist yet, so the rows that the specification judges on the model are not
-measured.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 562e669, whose
+`signoff run` ended SIGNOFF PASS on signoff/cdac.toml and SIGNOFF OPEN on signoff/newt.toml
+(every failing item is on the pending list, and both planted faults of newt.toml and the layout
+fault of cdac.toml were caught). The figures are ngspice simulations of the whole converter or
+its blocks with every analog block on transistors from its schematic, the kit's junction areas
+and estimated wire loads, and both capacitor arrays extracted from their drawn layout
+(capacitance only). The real-number model does not exist yet, so the rows that the
+specification judges on the model are not measured.
 
 | Figure | Limit | Result | Corners |
 |---|---|---|---|
@@ -98,19 +97,20 @@ with its reason, in signoff/pending.
 
 | Bench | What it runs | Run time at tt |
 |---|---|---|
-| wake | whole converter: terms written, five conversions, pd for 1 us with the clock stopped, release | 296 s |
-| convert | weights run (1.06 us), then the whole converter on eight DC inputs with the terms that calibrate its netlist | 184 s |
-| overload | whole converter at 1.0 V common mode: +-0.1 V around inputs of +-1.4 V, then +-0.88 V | 162 s |
-| calnull | whole converter: +0.88 V, bit 9's first null pair, pd abort, -0.88 V, the pair again | 121 s |
-| thd | sampler, both arrays, drivers, strings and the parked preamp: 64 held samples | 259 s |
-| charge | sampler, arrays, drivers, strings and the real preamp: 11 inputs, each brought to balance | 63 s |
-| offset | preamp and latch on the arrays: binary search at 0.9 V and 1.0 V common mode, .noise | 16 s |
-| settle | strings, selectors, drivers and unit loads: 45 code steps | 93 s |
+| wake | whole converter: terms written, five conversions, pd for 1 us with the clock stopped, release | 185 s |
+| convert | weights run (1.06 us), then the whole converter on eight DC inputs with the terms that calibrate its netlist | 186 s |
+| overload | whole converter at 1.0 V common mode: +-0.1 V around inputs of +-1.4 V, then +-0.88 V | 235 s |
+| calnull | whole converter: +0.88 V, bit 9's first null pair, pd abort, -0.88 V, the pair again | 111 s |
+| thd | sampler, both arrays, drivers, strings and the parked preamp: 64 held samples | 144 s |
+| charge | sampler, arrays, drivers, strings and the real preamp: 11 inputs, each brought to balance | 60 s |
+| offset | preamp and latch on the arrays: binary search at 0.9 V and 1.0 V common mode, .noise | 24 s |
+| settle | strings, selectors, drivers and unit loads: 45 code steps | 96 s |
 | top_reset | sampler, arrays and comparator: one clock of top-plate reset from both ends of the range | 1 s |
 | cdac (signoff/cdac.toml) | the extracted array alone: small-signal transfers of every bit | 1 s |
 
 The run times are wall times of single-threaded ngspice runs in that CI run, with up to eight
-runs sharing eight cores. The whole CI run took 17.5 minutes.
+runs sharing eight cores, so they vary by a minute or more from run to run. The whole CI run
+took 16.6 minutes.
 
 The convert bench first runs the weights run on the same harness, core netlist, corner and seed.
 A d_source drives the analog controls in place of the sequencer and steps each bit against the
