@@ -268,8 +268,9 @@ ahead of the core would shift every AGAUSS draw.
 The transfers are taken in hold, with the preamp connected, so their sum (eta_weights, 0.906 at
 tt) is smaller than the eta of the convert bench's line (0.963), which the input charge sets at
 the sampling edge while the preamp is parked. The convert bench prints both top-plate parasitics
-(139 fF in hold and 52 fF at sampling at tt, from the runs in the convert bench at tt). The
-difference is the preamp's input, and it cancels in the weight ratios and the terms.
+(139 fF in hold and 52 fF at sampling at tt, with the extracted array, in the clean-clone CI
+run of commit 562e669). The difference is the preamp's input, and it cancels in the weight ratios
+and the terms.
 
 Calibration null bench
 ----------------------

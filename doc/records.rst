@@ -4,8 +4,9 @@ Records outside CI
 Two records are too long or too many for CI and are run by make targets: one full calibration
 of the whole converter on transistors (``make calibrate``), and the block benches at the
 crossings of the specification's ranges (``make crossings``). Both simulate the arrays from the
-extracted layout and every other block from its schematic, and both ran on commit 1292c47 with
-the working-tree changes that the following commit holds.
+extracted layout and every other block from its schematic. Both ran on the sources of commit
+23199e5 before it was made. Later commits change no circuit, deck or the sequencer, only a guard
+in the charge post that moves no figure.
 
 Calibration on transistors
 --------------------------
