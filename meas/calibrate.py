@@ -90,11 +90,11 @@ def main():
         measures.append(f"meas tran terms_valid find v(tvalid_a) at={reads[-1]:.6e}")
         measures.append(f"meas tran saturated find v(csat_a) at={reads[-1]:.6e}")
         with open(os.path.join(folder, "calibrate.spice"), "w", encoding="utf-8") as handle:
-            handle.write(calnull.whole_deck("NEWT calibration record: a full calibration between two sets of DC codes",
+            handle.write(convert.whole_deck("NEWT calibration record: a full calibration between two sets of DC codes",
                                             header, netlist, harness, vectors, stop_time, schedule,
                                             calnull.COMMON,
                                             hostvec.bias_always_on(stop_time), bridge, measures,
-                                            calnull.RECORDED + " v(tvalid_a) v(csat_a) "
+                                            convert.RECORDED + " v(tvalid_a) v(csat_a) "
                                             + " ".join(f"v(rd{bit}_a)" for bit in range(8))))
         log = os.path.join(folder, "calibrate.log")
         hostvec.run_ngspice(folder, "calibrate.spice", log)

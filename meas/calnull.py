@@ -22,36 +22,8 @@ CLOCKS_AFTER_WAKE = 20
 RAIL_MARGIN = 4
 
 FLAG_BRIDGE = ("AFLAGS [cbusy cabort csat tvalid] [cbusy_a cabort_a csat_a tvalid_a] to_record",)
-RECORDED = "dvalid_a q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a"
-NULL_SAVES = (RECORDED + " v(c5_l) v(c4_l) v(c3_l) v(c2_l) v(c1_l) v(c0_l)"
+NULL_SAVES = (convert.RECORDED + " v(c5_l) v(c4_l) v(c3_l) v(c2_l) v(c1_l) v(c0_l)"
               " v(xcore.topp) v(xcore.topn) v(cabort_a)")
-
-
-def whole_deck(title, header, netlist, harness, vectors, stop_time, schedule, common, bias,
-               extra_cards=(), measures=(), saves=RECORDED):
-    """A whole-converter deck on the shared harness: only the stimulus and the records differ."""
-    lines = [title, f".include {header}", f".include {netlist}"]
-    lines += [f".include {path}" for path in harness]
-    lines += [hostvec.param_lines(bias).strip(),
-              "",
-              f"VINP_SRC vinp_s 0 {convert.pwl(schedule, common, +1)}",
-              f"VINN_SRC vinn_s 0 {convert.pwl(schedule, common, -1)}",
-              f'.model host d_source(input_file = "{vectors}")',
-              *extra_cards,
-              "",
-              ".control",
-              "set numdgt=12",
-              f"save {saves}",
-              f"tran 1n {stop_time:.6e} 0 5n",
-              *measures,
-              f"linearize {RECORDED}",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"wrdata codes.txt {RECORDED}",
-              ".endc",
-              ".end",
-              ""]
-    return "\n".join(lines)
 
 
 def start_calibration(sequence):
@@ -161,7 +133,7 @@ def main():
     harness = hostvec.copy_harness(root, folder)
     path = os.path.join(folder, "calnull.spice")
     with open(path, "w", encoding="utf-8") as handle:
-        handle.write(whole_deck("NEWT calibration nulls after conversions near full scale", header,
+        handle.write(convert.whole_deck("NEWT calibration nulls after conversions near full scale", header,
                                 netlist, harness, vectors, stop_time, schedule, COMMON, bias,
                                 FLAG_BRIDGE, measure_lines(reads, abort_check), NULL_SAVES))
     log = os.path.join(folder, "calnull.log")

@@ -52,25 +52,30 @@ def pwl(schedule, common, sign, edge=2e-9):
     return "PWL(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, harness, vectors, stop_time, schedule, common, capacitance_lines=()):
-    lines = ["NEWT convert bench: eight DC inputs through the whole converter",
-             f".include {header}", f".include {netlist}"]
+RECORDED = "dvalid_a q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a"
+
+
+def whole_deck(title, header, netlist, harness, vectors, stop_time, schedule, common, bias,
+               extra_cards=(), measures=(), saves=RECORDED):
+    """A whole-converter deck on the shared harness: only the stimulus and the records differ."""
+    lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in harness]
-    lines += [hostvec.param_lines(hostvec.bias_always_on(stop_time)).strip(),
+    lines += [hostvec.param_lines(bias).strip(),
               "",
               f"VINP_SRC vinp_s 0 {pwl(schedule, common, +1)}",
               f"VINN_SRC vinn_s 0 {pwl(schedule, common, -1)}",
               f'.model host d_source(input_file = "{vectors}")',
+              *extra_cards,
               "",
               ".control",
               "set numdgt=12",
-              "save dvalid_a q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a",
+              f"save {saves}",
               f"tran 1n {stop_time:.6e} 0 5n",
-              *capacitance_lines,
-              "linearize dvalid_a q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a",
+              *measures,
+              f"linearize {RECORDED}",
               "set wr_singlescale",
               "set wr_vecnames",
-              "wrdata codes.txt dvalid_a q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a",
+              f"wrdata codes.txt {RECORDED}",
               ".endc",
               ".end",
               ""]
@@ -160,7 +165,7 @@ def convert_run(folder, header, netlist, root, inputs, common, terms, units=None
     """Codes of the inputs from one conversion run, and the unit capacitances that it printed."""
     sequence = hostvec.start(hostvec.HostSequence(), terms)
     stop_time = FIRST_SAMPLE + (FIRST_CONVERSION + len(inputs) - 1) * 16 * PERIOD + SAMPLE_TO_CODE + 50e-9
-    sequence.run(int(stop_time / PERIOD) + 2 - 8)
+    sequence.run(int(stop_time / PERIOD) + 2 - round(sequence.time / PERIOD))
     vectors = os.path.join(folder, "convert_host.vec")
     with open(vectors, "w", encoding="utf-8") as handle:
         handle.write(sequence.vectors())
@@ -169,7 +174,9 @@ def convert_run(folder, header, netlist, root, inputs, common, terms, units=None
     harness = hostvec.copy_harness(root, folder)
     lines = weights.capacitance_lines(units) if units else []
     with open(os.path.join(folder, "convert.spice"), "w", encoding="utf-8") as handle:
-        handle.write(deck(header, netlist, harness, vectors, stop_time, schedule, common, lines))
+        handle.write(whole_deck("NEWT convert bench: eight DC inputs through the whole converter",
+                                header, netlist, harness, vectors, stop_time, schedule, common,
+                                hostvec.bias_always_on(stop_time), measures=lines))
     log = os.path.join(folder, "convert.log")
     hostvec.run_ngspice(folder, "convert.spice", log)
 
