@@ -4,11 +4,12 @@ PYTHON   ?= python3
 CORNER   ?= tt
 CONFIG   := signoff/newt.toml
 RTL      := rtl/newt_seq.sv rtl/newt_cal.sv rtl/newt_terms.sv rtl/newt_correct.sv
-BENCHES  := wake convert overload calnull thd charge offset settle top_reset
+MODEL    := model/newt_model_run.sv model/newt_core_model.sv
+BENCHES  := wake convert overload calnull thd charge offset settle top_reset linearity sndr
 
-.PHONY: all deps rtl benches gds layout-picture test lint logic reset unit signoff crossings calibrate $(BENCHES) clean
+.PHONY: all deps rtl model benches gds layout-picture test lint logic reset unit signoff crossings calibrate $(BENCHES) clean
 
-all: deps rtl benches gds
+all: deps rtl model benches gds
 
 # Python packages that the measurement code and its tests import
 deps:
@@ -25,6 +26,13 @@ build/rtl/newt_cosim.so: rtl/newt_cosim.sv rtl/newt_cosim.ports $(RTL)
 	@test -f $@ || { tail -20 build/rtl/vlnggen.log; exit 1; }
 	@grep VL_DATA build/rtl/newt_cosim_obj_dir/outputs.h | tr -d ' ' \
 	  | cmp -s - rtl/newt_cosim.ports || { echo "vlnggen changed the output port order"; rm -f $@; exit 1; }
+
+# Real-number model around the sequencer, for the linearity, sndr and convert benches
+model: build/model/newt_model_run.vvp
+
+build/model/newt_model_run.vvp: $(MODEL) $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(MODEL) $(RTL)
 
 # Host vectors and sequence times of the wake deck
 benches: build/benches/wake_host.vec build/benches/wake_times.spice
@@ -56,12 +64,12 @@ test: unit lint logic reset
 lint:
 	verilator --lint-only -Wall --top-module newt_seq $(RTL)
 
-unit: deps
+unit: deps model
 	$(PYTHON) -m pytest -q tests
 
-build/rtl/newt_seq_tb.vvp: tb/newt_seq_tb.sv $(RTL)
+build/rtl/newt_seq_tb.vvp: tb/newt_seq_tb.sv model/newt_core_model.sv $(RTL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ tb/newt_seq_tb.sv $(RTL)
+	iverilog -g2012 -o $@ tb/newt_seq_tb.sv model/newt_core_model.sv $(RTL)
 
 build/rtl/newt_reset_tb.vvp: tb/newt_reset_tb.sv $(RTL)
 	@mkdir -p $(@D)
@@ -89,3 +97,8 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# Sequencer through the stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	bash flow/run.sh build/flow

@@ -59,16 +59,17 @@ option method=gear
 save v(comp) v(compb) i(vsupa) i(vsupp)
 
 * Threshold search at the conversion and calibration common modes
-* Each step runs one conversion at a fixed input and keeps the last of its 10 decisions.
+* Each step runs one conversion at a fixed input and keeps the last of its 10 decisions. The
+* search spans +-250 mV, so that a gross offset is still measured, to 15 uV.
 * Gear integration and a 0.5 ns step are needed for a clean decision. Trapezoidal
 * integration, or a 1 ns step at ff_hot, flips decisions at inputs of a few mV.
 let thresholds = vector(2)
 let results = vector(4)
 let index = 0
 foreach common 0.9 1.0
-  let low = -30m
-  let high = 30m
-  repeat 11
+  let low = -250m
+  let high = 250m
+  repeat 15
     let middle = (low + high)/2
     alter vinp dc = $common + middle/2
     alter vinn dc = $common - middle/2
@@ -118,14 +119,14 @@ let charge = integ(-(i(vsupa) + i(vsupp)) * window)
 let results[3] = charge[length(charge) - 1]/100n
 
 * Figures
-let converged = (abs(thresholds[0]) lt 29m) & (abs(thresholds[1]) lt 29m)
+let converged = (abs(thresholds[0]) lt 249m) & (abs(thresholds[1]) lt 249m)
 if converged
   let offset = thresholds[0]*1e3
   let offset_cal = thresholds[1]*1e3
   echo "offset_mv = $&offset"
   echo "offset_cal_mv = $&offset_cal"
 else
-  echo "threshold search hit its 30 mV limit"
+  echo "threshold search hit its 250 mV limit"
 end
 let preamp_ua = results[0]*1e6
 let gain = results[2]

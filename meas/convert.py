@@ -4,7 +4,7 @@ import os
 import sys
 from time import monotonic
 
-from meas import hostvec, weights
+from meas import hostvec, model, weights
 from meas.codes import read_codes_file
 from meas.linefit import best_line, worst
 
@@ -185,6 +185,28 @@ def convert_run(folder, header, netlist, root, inputs, common, terms, units=None
     return [value for _, value in schedule], codes, caps
 
 
+def model_convert(folder, root, header, netlist, vref, inputs, terms):
+    """The model's codes of the same inputs with the same terms, from block runs at this corner."""
+    blocks = {name: model.run_block(folder, root, name, header, netlist)[0]
+              for name in ("topnode", "taps", "offset", "reset")}
+    params = model.parameters(blocks["topnode"], blocks["taps"], blocks["offset"], blocks["reset"],
+                              model.NO_DISTORTION, vref, model.corner_temp(), 1, noise_on=False)
+    path = os.path.join(folder, "model_inputs.txt")
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("".join(f"{value:.9e}\n" for value in inputs))
+    printed = model.run(folder, root, params, "convert", inputs=path,
+                        terms=",".join(str(term) for term in terms))
+    return [int(value) for value in model.need(printed, [f"model_code{index}" for index in
+                                                         range(1, len(inputs) + 1)], "model")]
+
+
+def model_error(codes, model_codes):
+    """The largest code difference between the transistors and the model."""
+    if len(codes) != len(model_codes) or not codes:
+        raise ValueError("the model and the transistors converted different inputs")
+    return max(abs(code - other) for code, other in zip(codes, model_codes))
+
+
 def main(argv):
     case = argv[1] if len(argv) > 1 else "convert"
     if case not in CASES or len(argv) > 2:
@@ -212,11 +234,24 @@ def main(argv):
             if differ:
                 sys.exit(f"convert: the weights run and the conversion run drew other unit capacitances "
                          f"({', '.join(differ[:6])}), so the terms calibrate another array")
+
+        # The model's block runs draw their own mismatch, so it is compared at nominal runs only.
+        model_codes = None
+        if case == "convert" and model.mismatch_seed(header) is None:
+            began = monotonic()
+            model_codes = model_convert(folder, root, header, netlist, vref, applied, terms)
+            error_lsb = model_error(codes, model_codes)
+            model_seconds = monotonic() - began
     except (RuntimeError, ValueError) as error:
         sys.exit(f"convert: {error}")
 
     for index, code in enumerate(codes, 1):
         print(f"code{index} = {code}")
+    if model_codes is not None:
+        for index, code in enumerate(model_codes, 1):
+            print(f"model_code{index} = {code}")
+        print(f"model_error_lsb = {error_lsb}")
+        print(f"model_wall_s = {model_seconds:.1f}")
     lines = make_figures(applied, codes, vref, terms)
     print("\n".join(lines))
     if case == "convert":

@@ -1,4 +1,4 @@
-// Self-checking testbench of the NEWT sequencer around a charge model of the array and comparator
+// Self-checking testbench of the NEWT sequencer around the real-number model of the analog core
 `timescale 1ns / 1ps
 
 module newt_seq_tb;
@@ -7,12 +7,21 @@ module newt_seq_tb;
   localparam int  WATCHDOG_CYCLES = 500000;
   localparam int  CAL_CLOCKS = 643;
 
+  // ideal core
+  localparam real VREF = 1.0;
+  localparam real ETA = 0.96;
+  localparam real HOLD_GAIN = 0.94;
+  localparam real CAP = 1.4e-12;
+  localparam real UNIT = ETA / 65.0;
+  localparam real LSB = 2.0 * VREF * ETA / 1040.0;
+  localparam real BOLTZMANN = 1.380649e-23;
+
   logic       clk = 1'b0;
   logic       clk_run = 1'b1;
   logic       rst_n = 1'b0;
   logic       pd = 1'b0;
   logic       cal_start = 1'b0;
-  logic       comp = 1'b0;
+  logic       comp;
   logic [1:0] term_sel = '0;
   logic [7:0] term_wdata = '0;
   logic       term_we = 1'b0;
@@ -24,42 +33,111 @@ module newt_seq_tb;
   logic [9:0] data;
   logic       data_valid, cal_busy, terms_valid, cal_aborted, cal_saturated;
 
+  real vin = 0.0;
+  real vin_slope = 0.0;
+  real vin_time = 0.0;
+
   newt_seq dut (.*);
+  newt_core_model core (.*);
 
   always #(PERIOD / 2) if (clk_run) clk = ~clk;
 
-  // Array stand-in, all in LSB. The top-plate difference is set when samp falls (input) or when
-  // rst_top falls (reset injection) and then follows the bottom plates.
+  // The model's variables are set here directly, so its load task and file are not used.
+  task automatic build_ideal();
+    for (int b = 0; b < 6; b++) begin
+      core.p_bit[b] = UNIT * real'(1 << b);
+      core.n_bit[b] = UNIT * real'(1 << b);
+    end
+    core.p_sub = UNIT;
+    core.n_sub = UNIT;
+    core.p_cal = UNIT;
+    core.n_cal = UNIT;
+    for (int k = 0; k <= 16; k++) core.sub_tap[k] = VREF * real'(k) / 16.0;
+    for (int c = 0; c <= 64; c++) core.cal_tap[c] = VREF * real'(c) / 64.0;
+    core.vref = VREF;
+    core.temp_c = 27.0;
+    core.hold_gain = HOLD_GAIN;
+    core.sampled_cap = CAP;
+    core.hold_cap = CAP;
+    core.tau = 0.3;
+    core.hd2_dbc = -300.0;
+    core.hd3_dbc = -300.0;
+    core.hd_amplitude = 0.9;
+    core.threshold = 0.0;
+    core.threshold_cal = 0.0;
+    core.comparator_noise = 0.0;
+    core.injection = 0.0;
+    core.seed = 1234;
+    core.noise_on = 1'b0;
+  endtask
+
+  // weight of an array word in V at the input, calDAC at mid-scale
+  function automatic real weight_of(input logic [9:0] word);
+    return core.v_dac(word[9:4], word[3:0], 6'd32) - core.v_dac(6'd0, 4'd0, 6'd32);
+  endfunction
+
+  // mean calDAC step in V at the input
+  function automatic real cal_step();
+    return (core.v_dac(6'd32, 4'd0, 6'd63) - core.v_dac(6'd32, 4'd0, 6'd0)) / 63.0;
+  endfunction
+
+  // Inputs count in LSB from the ideal track code, so bit 9's own error is an offset that we
+  // leave out. Every change of the array drives the input again for that reason.
   real vin_lsb = 0.0;
-  real weight [6] = '{1.0, 2.0, 4.0, 8.0, 16.0, 32.0};  // bits 4..9, in units of 16 LSB
-  real sub_unit = 1.0;                                  // SUB unit, tap k gives k/16 of it
-  real cal_step = 0.25;                                 // calDAC step
-  real offset_lsb = 0.0;
-  real inject_lsb = 0.0;
-  real noise_lsb = 0.0;
-  int  noise_seed = 1234;
-  real held = 0.0;
 
-  function automatic real array_lsb(input logic [9:0] word);
-    real sum = 16.0 * sub_unit * real'(word[3:0]) / 16.0;
-    for (int k = 0; k < 6; k++) if (word[k + 4]) sum += 16.0 * weight[k];
-    return sum;
+  task automatic drive(input real x);
+    vin_lsb = x;
+    vin = LSB * (x - 512.0) + weight_of(10'd512);
+  endtask
+
+  // array errors in LSB, split evenly between the sides
+  task automatic set_array(input real bit4, bit5, bit6, bit7, bit8, bit9, sub_error);
+    real error [6];
+    error = '{bit4, bit5, bit6, bit7, bit8, bit9};
+    for (int b = 0; b < 6; b++) begin
+      core.p_bit[b] = UNIT * real'(1 << b) + error[b] * LSB / VREF / 2.0;
+      core.n_bit[b] = UNIT * real'(1 << b) + error[b] * LSB / VREF / 2.0;
+    end
+    core.p_sub = UNIT + sub_error * LSB / VREF / 2.0;
+    core.n_sub = UNIT + sub_error * LSB / VREF / 2.0;
+    drive(vin_lsb);
+  endtask
+
+  task automatic add_error(input int index, input real error);
+    core.p_bit[index - 4] = core.p_bit[index - 4] + error * LSB / VREF / 2.0;
+    core.n_bit[index - 4] = core.n_bit[index - 4] + error * LSB / VREF / 2.0;
+    drive(vin_lsb);
+  endtask
+
+  // calDAC gain against the ideal quarter LSB
+  task automatic set_cal_gain(input real gain);
+    core.p_cal = gain * UNIT;
+    core.n_cal = gain * UNIT;
+  endtask
+
+  // comparator offset, reset injection and comparator noise, in LSB at the input
+  task automatic set_offset(input real x);
+    // a positive offset raises comp, so the threshold moves down
+    core.threshold = -x * core.hold_gain * LSB;
+    core.threshold_cal = core.threshold;
+  endtask
+
+  task automatic set_injection(input real x);
+    core.injection = x * core.hold_gain * LSB;
+  endtask
+
+  // noise_on also brings in the kT/C of sampling and of the top-plate reset
+  task automatic set_noise(input real x);
+    core.comparator_noise = x * core.hold_gain * LSB;
+    core.noise_on = x > 0.0;
+  endtask
+
+  // rms noise of one null in V at the input: the comparator and the reset's kT/C
+  function automatic real null_noise();
+    if (!core.noise_on) return 0.0;
+    return $sqrt(core.comparator_noise ** 2
+                 + 2.0 * BOLTZMANN * (core.temp_c + 273.15) / core.hold_cap) / core.hold_gain;
   endfunction
-
-  function automatic real bottom_lsb();
-    return array_lsb({dac, sub}) + cal_step * (real'(cal) - 32.0);
-  endfunction
-
-  // Inputs count from the ideal track code, so bit 9's own error is an offset that we leave out.
-  always @(negedge samp) held = vin_lsb - 512.0;
-  always @(negedge rst_top) held = inject_lsb - bottom_lsb();
-
-  // the latch decides once per high phase and holds its decision
-  always @(posedge latch) begin
-    real noise;
-    noise = noise_lsb * real'($dist_normal(noise_seed, 0, 1000000)) / 1.0e6;
-    comp <= held + bottom_lsb() + offset_lsb + noise > 0.0;
-  end
 
   int failures = 0;
   int checks = 0;
@@ -96,7 +174,7 @@ module newt_seq_tb;
   endfunction
 
   task automatic convert(input real x, output int code);
-    vin_lsb = x;
+    drive(x);
     @(posedge data_valid);  // finish the conversion under way
     @(posedge data_valid);
     code = data;
@@ -140,26 +218,17 @@ module newt_seq_tb;
                      $signed(value[3]));
   endfunction
 
-  // array errors in LSB
-  task automatic set_array(input real bit4, bit5, bit6, bit7, bit8, bit9, sub_error);
-    weight[0] = 1.0 + bit4 / 16.0;
-    weight[1] = 2.0 + bit5 / 16.0;
-    weight[2] = 4.0 + bit6 / 16.0;
-    weight[3] = 8.0 + bit7 / 16.0;
-    weight[4] = 16.0 + bit8 / 16.0;
-    weight[5] = 32.0 + bit9 / 16.0;
-    sub_unit = 1.0 + sub_error / 16.0;
-  endtask
-
   // e_k = (W_k - 2^(k-6) R) / step, R = W_5 + W_4 + 15/16 W_SUB + 4 steps, in calDAC codes
   function automatic real true_term(input int k);
-    real reference = 16.0 * (weight[1] + weight[0]) + 15.0 * sub_unit + 4.0 * cal_step;
-    return (16.0 * weight[k - 4] - real'(1 << (k - 6)) * reference) / cal_step;
+    real reference = weight_of(10'd63) + 4.0 * cal_step();
+    return (weight_of(10'd1 << k) - real'(1 << (k - 6)) * reference) / cal_step();
   endfunction
 
-  // the null that the stand-in puts on the calDAC for a reset in one state and a switch to the other
+  // the null that the model puts on the calDAC for a reset in one state and a switch to the other
   function automatic real ideal_null(input logic [9:0] from, input logic [9:0] to);
-    return 32.0 - (inject_lsb + offset_lsb + array_lsb(to) - array_lsb(from)) / cal_step;
+    real balance = (core.injection - core.threshold_cal) / core.hold_gain + weight_of(to)
+                   - weight_of(from);
+    return 32.0 - balance / cal_step();
   endfunction
 
   // calibration schedule, checked clock by clock in the next calibration once schedule_armed is set
@@ -204,10 +273,10 @@ module newt_seq_tb;
         nulls[n / 10] = cal;
         expected = ideal_null(from, to);
         if (expected > 0.5 && expected < 62.5
-            && (real'(cal) < expected - 1.0 - 4.0 * noise_lsb / cal_step
-                || real'(cal) > expected + 4.0 * noise_lsb / cal_step)) begin
+            && (real'(cal) < expected - 1.0 - 4.0 * null_noise() / cal_step()
+                || real'(cal) > expected + 4.0 * null_noise() / cal_step())) begin
           null_errors++;
-          $display("null %0d of bit %0d: code %0d, stand-in %.2f", n / 10, 9 - slot, cal,
+          $display("null %0d of bit %0d: code %0d, model %.2f", n / 10, 9 - slot, cal,
                    expected);
         end
       end
@@ -263,12 +332,12 @@ module newt_seq_tb;
     real width, edge_first, edge_last, ideal, threshold;
     foreach (count[i]) count[i] = 0;
 
-    vin_lsb = from;
+    drive(from);
     @(posedge data_valid);
     for (int i = 0; i < int'((to - from) / step); i++) begin
       @(posedge data_valid);
       count[data]++;
-      vin_lsb = from + real'(i + 1) * step;
+      drive(from + real'(i + 1) * step);
     end
 
     lowest = 1023;
@@ -339,12 +408,14 @@ module newt_seq_tb;
     logic [3:0][7:0] committed, expected, reference, found, old;
     bit              old_valid, took, kept;
 
-    // array errors inside the calDAC range, offset, reset injection, calDAC gain and noise
-    set_array(-0.08, 0.12, -0.6, 0.9, -1.2, 1.2, 0.1);
-    cal_step   = 0.25 * 1.03;
-    offset_lsb = 3.2;
-    inject_lsb = 0.3;
-    noise_lsb  = 0.1;
+    // Array errors, offset, reset injection, calDAC gain and noise. The errors of bits 6 to 9 are
+    // about as large as the calDAC allows: their terms add up to 28 of its 32 codes, bit 9 is
+    // 2 LSB off at the mid-scale carry, and with the offset the nearest null is 6 codes from 0.
+    set_array(-0.08, 0.12, 0.7, 1.1, 1.95, 5.9, 0.1);
+    set_cal_gain(1.03);
+    set_offset(3.2);
+    set_injection(0.3);
+    set_noise(0.1);
     load_terms(pattern_a);
 
     // full calibration, started in the middle of a conversion
@@ -360,13 +431,13 @@ module newt_seq_tb;
     schedule_on = 1'b0;
     check(clocks == CAL_CLOCKS, $sformatf("calibration took %0d clocks", clocks));
     check(schedule_errors == 0, $sformatf("calibration schedule, %0d clocks off", schedule_errors));
-    check(null_errors == 0, $sformatf("%0d nulls away from the stand-in's", null_errors));
+    check(null_errors == 0, $sformatf("%0d nulls away from the model's", null_errors));
     check(int'((first_code_at - committed_at) / PERIOD + 0.5) == 16,
           $sformatf("first code %.2f clocks after the commit",
                     (first_code_at - committed_at) / PERIOD));
     check(terms_valid === 1'b1 && cal_aborted === 1'b0 && cal_saturated === 1'b0,
           "a clean calibration commits and sets no flag");
-    $display("first pair of bit 9: c_AB %0d, c_BA %0d, r_9 %.1f codes (stand-in %.2f)", nulls[0],
+    $display("first pair of bit 9: c_AB %0d, c_BA %0d, r_9 %.1f codes (model %.2f)", nulls[0],
              nulls[1], real'(nulls[0] - nulls[1]) / 2.0,
              (ideal_null(10'd512, 10'd511) - ideal_null(10'd511, 10'd512)) / 2.0);
 
@@ -388,20 +459,20 @@ module newt_seq_tb;
                                              terms_text(expected)));
     end
 
-    // terms against the stand-in: rounding, plus three sigma of noise and null quantisation
-    sigma = $sqrt(((noise_lsb / cal_step) ** 2 + 1.0 / 12.0) / 16.0);
+    // terms against the model: rounding, plus three sigma of noise and null quantisation
+    sigma = $sqrt(((null_noise() / cal_step()) ** 2 + 1.0 / 12.0) / 16.0);
     for (int k = 0; k < 4; k++) begin
       allowance = 1.0 + 3.0 * sigma * $sqrt(coefficient[k]);
-      $display("term of bit %0d: %0d codes, stand-in %.2f, allowed %.2f", k + 6,
+      $display("term of bit %0d: %0d codes, model %.2f, allowed %.2f", k + 6,
                $signed(committed[k]), true_term(k + 6), allowance);
       check(magnitude(real'($signed(committed[k])) - true_term(k + 6)) <= allowance,
-            $sformatf("term of bit %0d against the stand-in", k + 6));
+            $sformatf("term of bit %0d against the model", k + 6));
     end
 
-    // DNL of the corrected stand-in over the whole range, noise off
-    noise_lsb = 0.0;
+    // DNL of the corrected model over the whole range, noise off
+    set_noise(0.0);
     measure_dnl(-530.0, 530.0, worst_dnl, worst_inl);
-    $display("corrected stand-in: worst DNL %.3f LSB, worst end-point INL %.3f LSB", worst_dnl,
+    $display("corrected model: worst DNL %.3f LSB, worst end-point INL %.3f LSB", worst_dnl,
              worst_inl);
     check(magnitude(worst_dnl) <= 0.5, $sformatf("DNL after calibration %.3f LSB", worst_dnl));
 
@@ -409,7 +480,7 @@ module newt_seq_tb;
     load_terms(zero);
     measure_dnl(-16.0, 16.0, worst_dnl, worst_inl);
     $display("the same without terms, 32 LSB around mid-scale: worst DNL %.3f LSB", worst_dnl);
-    check(magnitude(worst_dnl) > 0.5, "the stand-in's errors show without terms");
+    check(magnitude(worst_dnl) > 0.5, "the array errors show without terms");
 
     // noiseless reference calibration for the cases below
     calibrate(clocks);
@@ -488,14 +559,14 @@ module newt_seq_tb;
 
     // a null on a rail: an offset that puts one on code 0, then a bit 7 error that puts one on 63
     // (bit 9 is measured against bit 7, so its first null rails)
-    offset_lsb = 9.0;
+    set_offset(9.0);
     calibrate(clocks);
     read_terms(found);
     $display("offset rail: stopped after %0d clocks", clocks);
     check(clocks < CAL_CLOCKS && clocks % 10 == 0 && last_null == 6'd0 && cal_saturated === 1'b1
           && cal_aborted === 1'b0 && found == pattern_a && terms_valid === 1'b1,
           "a null on code 0 commits nothing and sets cal_saturated");
-    offset_lsb = 0.0;
+    set_offset(0.0);
     set_array(0.0, 0.0, 0.0, -9.0, 0.0, 0.0, 0.0);
     calibrate(clocks);
     read_terms(found);
@@ -505,14 +576,14 @@ module newt_seq_tb;
 
     // terms beyond 8 bits commit nothing either
     set_array(0.0, 0.0, 6.0, 12.0, 24.0, 48.0, 0.0);
-    cal_step = 0.25;
-    inject_lsb = 0.0;
+    set_cal_gain(1.0);
+    set_injection(0.0);
     calibrate(clocks);
     read_terms(found);
     $display("wide errors: term of bit 9 would be %.1f codes", true_term(9));
     check(clocks == CAL_CLOCKS && cal_saturated === 1'b1 && cal_aborted === 1'b0
           && found == pattern_a, "a term beyond 8 bits commits nothing");
-    set_array(-0.08, 0.12, -0.6, 0.9, -1.2, 1.2, 0.1);
+    set_array(-0.08, 0.12, 0.7, 1.1, 1.95, 5.9, 0.1);
 
     // cal_start during pd is ignored, also when held high through the release
     begin
@@ -548,6 +619,8 @@ module newt_seq_tb;
 
   initial begin
     int code;
+
+    build_ideal();
 
     // reset
     #(3 * PERIOD);
@@ -587,7 +660,7 @@ module newt_seq_tb;
     rst_n = 1'b1;
 
     // weight errors of bits 6..9 (in quarter LSB) without and with their terms
-    for (int k = 0; k < 4; k++) weight[k + 2] = weight[k + 2] + real'(errors[k]) / 64.0;
+    for (int k = 0; k < 4; k++) add_error(k + 6, real'(errors[k]) / 4.0);
     begin
       int missed;
       missed = 0;
@@ -607,7 +680,7 @@ module newt_seq_tb;
     check(cal_saturated === 1'b0, "no saturation with small terms");
 
     // a term written during a conversion waits for the next sampling edge
-    vin_lsb = -200.3;
+    drive(-200.3);
     @(posedge data_valid);
     repeat (8) @(negedge clk);
     write_term(3, 8'sd100);
@@ -627,7 +700,7 @@ module newt_seq_tb;
     #1000;
     check(pd_a === 1'b1 && samp === 1'b0 && latch === 1'b0, "pd holds without a clock");
     check(terms_valid === 1'b1, "terms kept through pd");
-    vin_lsb = 123.4;
+    drive(123.4);
     clk_run = 1'b1;
     #(5 * PERIOD);
     pd = 1'b0;

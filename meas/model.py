@@ -1,0 +1,178 @@
+"""Block simulations that parameterise the real-number model, and runs of the model around the sequencer."""
+
+import os
+import re
+import subprocess
+
+from meas import hostvec, weights
+
+MODEL_RUN = os.path.join("build", "model", "newt_model_run.vvp")
+
+BLOCK_DECKS = {
+    "topnode": "benches/topnode.spice",
+    "taps": "benches/taps.spice",
+    "offset": "benches/offset.spice",
+    "reset": "benches/top_reset.spice",
+    "thd": "benches/thd.spice",
+}
+
+BITS = range(9, 3, -1)
+SOURCES = [f"{side}{bit}" for side in "pn" for bit in BITS] + ["psub", "pcal", "nsub", "ncal"]
+
+# The thd bench's distortion belongs to a 484 kHz sine. A DC ramp sees none of it.
+NO_DISTORTION = {"hd2_dbc": -300.0, "hd3_dbc": -300.0, "amplitude_v": 0.9}
+
+
+def block_deck(root, name, header, netlist):
+    """A block bench's deck with the corner's header and the cells in place of its title line."""
+    with open(os.path.join(root, BLOCK_DECKS[name]), encoding="utf-8") as handle:
+        lines = handle.read().splitlines()
+    if not lines or lines[0].startswith("."):
+        raise ValueError(f"{BLOCK_DECKS[name]} has no title line")
+    body = "\n".join(lines[1:]).replace("${ROOT}", root).replace("$ROOT", root)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", body, ""])
+
+
+def run_block(folder, root, name, header, netlist):
+    """Run one block deck in its own folder; returns its printed 'name = value' figures."""
+    work = os.path.join(folder, name)
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, f"{name}.spice"), "w", encoding="utf-8") as handle:
+        handle.write(block_deck(root, name, header, netlist))
+    log = os.path.join(work, f"{name}.log")
+    hostvec.run_ngspice(work, f"{name}.spice", log)
+    return weights.read_printed(log), work
+
+
+def need(values, names, block):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"the {block} run printed no {', '.join(missing[:5])}")
+    return [values[name] for name in names]
+
+
+def parameters(topnode, taps, offset, reset, distortion, vref, temp, seed, noise_on=True):
+    """Model parameters from the block runs' figures.
+
+    The SAR decides at balance, where the preamp's charge is the same for every code, so the
+    transfers with the preamp parked, as at the sampling edge, divided by the sampler's own gain,
+    refer each unit to the input. The comparator threshold, its noise and the reset step are
+    hold-state voltages on the top plates, as the offset and top_reset benches print them.
+    """
+    parked = need(topnode, [f"parked_v{source}" for source in SOURCES], "top-plate node")
+    hold = need(topnode, [f"hold_v{source}" for source in SOURCES], "top-plate node")
+    signs = [1.0 if source.startswith("p") else -1.0 for source in SOURCES]
+    parked = [sign * value for sign, value in zip(signs, parked)]
+    hold = [sign * value for sign, value in zip(signs, hold)]
+    if not all(value > 0 for value in parked + hold):
+        raise ValueError("a bottom-plate transfer has the wrong sign")
+
+    node = need(topnode, ["parked_node_cap", "hold_node_cap", "tau_ns", "sample_gain",
+                          "sample_offset_mv"], "top-plate node")
+    sample_gain = node[3]
+    if not 0.9 < sample_gain < 1.1:
+        raise ValueError(f"the sampler's gain {sample_gain} is far from 1")
+    found = {source: value / sample_gain for source, value in zip(SOURCES, parked)}
+    result = {}
+    for bit in BITS:
+        result[f"p_bit{bit}"] = found[f"p{bit}"]
+        result[f"n_bit{bit}"] = found[f"n{bit}"]
+    for name in ("sub", "cal"):
+        result[f"p_{name}"] = found[f"p{name}"]
+        result[f"n_{name}"] = found[f"n{name}"]
+
+    sub = need(taps, [f"sub_tap{k}" for k in range(1, 17)], "taps")
+    cal = need(taps, [f"cal_tap{k}" for k in range(1, 65)], "taps")
+    if any(later <= earlier for earlier, later in zip([0.0] + sub, sub)) or \
+       any(later <= earlier for earlier, later in zip([0.0] + cal, cal)):
+        raise ValueError("the string taps do not rise from VSSA")
+    result |= {f"sub_tap{k}": value for k, value in enumerate([0.0] + sub)}
+    result |= {f"cal_tap{k}": value for k, value in enumerate([0.0] + cal)}
+
+    threshold = need(offset, ["offset_mv", "offset_cal_mv", "noise_uv"], "offset")
+    injection = need(reset, ["reset_injection_mv"], "top_reset")[0]
+    harmonics = need(distortion, ["hd2_dbc", "hd3_dbc", "amplitude_v"], "thd")
+    result |= {
+        "vref": vref,
+        "temp_c": temp,
+        "hold_gain": sum(hold) / sum(parked) * sample_gain,
+        "sample_offset": node[4] * 1e-3 / sample_gain,
+        "sampled_cap": node[0],
+        "hold_cap": node[1],
+        "tau_ns": node[2],
+        "hd2_dbc": harmonics[0],
+        "hd3_dbc": harmonics[1],
+        "hd_amplitude": harmonics[2],
+        "threshold": threshold[0] * 1e-3,
+        "threshold_cal": threshold[1] * 1e-3,
+        "comparator_noise": threshold[2] * 1e-6,
+        "injection": injection * 1e-3,
+        "seed": seed,
+        "noise_on": 1 if noise_on else 0,
+    }
+    return result
+
+
+def lsb_volts(params):
+    """The input LSB: the array's 65 units swung over VREF make 1040 LSB."""
+    units = [f"bit{bit}" for bit in BITS] + ["sub", "cal"]
+    total = sum(params[f"p_{name}"] + params[f"n_{name}"] for name in units)
+    return total * params["vref"] / 1040
+
+
+def write_parameters(path, params):
+    with open(path, "w", encoding="utf-8") as handle:
+        for name, value in params.items():
+            handle.write(f"{name} {value:.10g}\n")
+
+
+def run(folder, root, params, mode, **arguments):
+    """Run the model in one mode; returns its printed 'name = value' lines as a dict."""
+    program = os.path.join(root, MODEL_RUN)
+    if not os.path.exists(program):
+        raise RuntimeError(f"{MODEL_RUN} is not built (make model)")
+    path = os.path.join(folder, f"model_{mode}.params")
+    write_parameters(path, params)
+    command = ["vvp", "-n", program, f"+params={path}", f"+mode={mode}"]
+    command += [f"+{name}={value}" for name, value in arguments.items()]
+    run_ = subprocess.run(command, cwd=folder, capture_output=True, text=True, check=False)
+    with open(os.path.join(folder, f"model_{mode}.log"), "w", encoding="utf-8") as handle:
+        handle.write(run_.stdout + run_.stderr)
+    text = run_.stdout + run_.stderr
+    finished = "$finish called" in text
+    if run_.returncode != 0 or not finished or re.search(r"FATAL|VVP ERROR", text):
+        raise RuntimeError(f"the model run in mode {mode} failed; see model_{mode}.log")
+    values = {}
+    for line in run_.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)", line.strip())
+        if match:
+            values[match[1]] = float(match[2])
+    return values
+
+
+def mismatch_seed(header):
+    """The mismatch seed of the corner's header, or None where its mismatch switch is off."""
+    with open(header, encoding="utf-8") as handle:
+        text = handle.read()
+    switch = re.findall(r"^\s*\.param\s+mc_mm_switch\s*=\s*(\d+)", text, re.M | re.I)
+    seeds = re.findall(r"^\s*\.option\s+seed\s*=\s*(\d+)", text, re.M | re.I)
+    if not switch:
+        raise ValueError(f"{header} sets no mismatch switch")
+    if int(switch[-1]) == 0:
+        return None
+    if not seeds:
+        raise ValueError(f"{header} switches mismatch on but sets no seed")
+    return int(seeds[-1])
+
+
+def noise_seed(header):
+    """The model's noise seed: the sample's mismatch seed, or 1 at a nominal run."""
+    seed = mismatch_seed(header)
+    return 1 if seed is None else seed
+
+
+def corner_temp():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise ValueError("SIGNOFF_TEMP is not set")
+    return float(text)
