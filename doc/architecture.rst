@@ -225,7 +225,7 @@ the top-plate net. The array is 4591 um2.
 
 The kit has no gradient model, so extraction sees the common-centroid placement only through its
 wiring. Random mismatch is still drawn for every extracted unit, and the model's 20-seed DNL row
-will judge it. signoff/cdac.toml checks the drawn array alone: DRC in KLayout and Magic, LVS,
+judges it. signoff/cdac.toml checks the drawn array alone: DRC in KLayout and Magic, LVS,
 and the weights of bits 5, 4 and SUB, which are not calibrated, against their ideal ratios
 (small-signal transfers on the extracted array with a 60 fF top-plate load, without mismatch).
 Every bench of signoff/newt.toml simulates both arrays from this extraction. The extraction adds
@@ -281,6 +281,98 @@ engine), aborts the calibration with pd, converts -0.88 V and repeats. Its rows 
 code to stay at least 4 codes inside 0 to 63, and r_9 of the two pairs to agree within a quarter
 LSB, so that the top-plate reset leaves no memory of a near-full-scale conversion.
 
+Real-number model
+-----------------
+
+model/newt_core_model.sv is the analog core in SystemVerilog real numbers. The real newt_seq,
+calibration engine included, drives it in Icarus exactly as it drives the transistors, and the
+model answers on comp. It works with one differential top plate, kept as an input-referred
+voltage:
+
+- At the sampling edge (samp falling) the top plate holds x + a2 x^2 - a3 x^3 + v_os + n_kTC,
+  where x = v_in - tau dv_in/dt is the input delayed by the tracking time constant, a2 and a3
+  come from the sampler's HD2 and HD3 (a2 = 2 HD2 / A, a3 = 4 HD3 / A^2 at the amplitude A of
+  the thd bench), v_os is the sampler's own charge offset and n_kTC is Gaussian with
+  sigma = sqrt(2 kT / C_sampled).
+- The bottom plates add v_dac = sum over bits of (t_p + t_n) VREF (d_k - d_k,track), plus
+  t_p,sub (V_sub(k) - V_sub(0)) - t_n,sub (V_sub(16 - k) - V_sub(16)) for the SUB unit and the
+  same for the CAL unit around tap 32, with the tap voltages of both strings as simulated.
+- The comparator decides on g (held + v_dac) + n_cmp > V_th at each rising latch. g is the hold
+  state's top-plate voltage per input-referred volt, V_th the threshold of the offset bench
+  (taken at 0.9 V common mode in conversion and at 1.0 V after a top-plate reset) and n_cmp the
+  comparator noise from .noise, which is an estimate, because ngspice's devices are silent in a
+  transient.
+- A falling rst_top leaves held = -v_dac + (V_inj + n_reset) / g, so that the top plate starts
+  from the reset's injection step and its own kT/C.
+
+Noise is drawn with $dist_normal from one seed, so the same seed gives the same codes. Every
+parameter comes from block decks that the linearity, sndr and convert benches run through the
+corner's header and netlist (meas/model.py):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Parameter
+     - Deck
+     - How
+   * - t_p, t_n of every unit
+     - benches/topnode.spice
+     - AC transfer at 1 MHz of each bottom plate to the differential top plate, with the sampler
+       held and the preamp parked as at the sampling edge, divided by the sampler gain
+   * - sampler gain and v_os
+     - benches/topnode.spice
+     - +0.2 V and -0.2 V tracked and held, preamp parked
+   * - g
+     - benches/topnode.spice
+     - transfers with the preamp biased over those with it parked, times the sampler gain
+   * - C_sampled, C_hold
+     - benches/topnode.spice
+     - differential AC current into the top plates, in both states
+   * - tau
+     - benches/topnode.spice
+     - 63 percent point of a 0.2 V step in track
+   * - string taps
+     - benches/taps.spice
+     - operating point of both strings
+   * - V_th, V_th,cal, n_cmp
+     - benches/offset.spice
+     - threshold searches at 0.9 V and 1.0 V common mode, .noise of the preamp
+   * - V_inj
+     - benches/top_reset.spice
+     - differential step at the reset's release
+   * - HD2, HD3, A
+     - benches/thd.spice
+     - 64 held samples of the 484 kHz sine (sndr bench only)
+
+The SAR decides at balance, where the preamp holds the same charge for every code, so the code
+edges are set by the charge sampled with the preamp parked and not by the preamp's input
+capacitance in hold. That is why the transfers are taken with the preamp parked. At tt they
+give an LSB of 1.847 mV before and 1.850 mV after the sampler gain of 0.9986, against 1.8515 mV
+from the transistor codes of the convert bench (the same eight inputs, nominal tt).
+
+Linearity and SNDR benches
+--------------------------
+
+The linearity bench runs the topnode, taps, offset and top_reset decks at its corner and seed,
+writes the model's parameters, and runs the model (model/newt_model_run.sv, mode linearity):
+one calibration with noise, a ramp of 20 steps per LSB from 4 LSB below to 4 LSB above the full
+scale with noise off, the same ramp at 8 steps per LSB with the terms cleared, and then two
+more calibrations with the comparator threshold at +8.1 mV and -8.1 mV. DNL comes from the
+code widths of the ramp over their mean and INL from their running sum (end point), for codes
+1 to 1022. The thd bench's distortion belongs to a 484 kHz sine and does not act on a DC ramp, so
+the linearity runs leave it out. The row calibration_offset_range asks every null of the two
+offset calibrations to stay inside 0 to 63, so that no seed saturates at 3 sigma.
+
+The sndr bench adds the thd deck, runs one calibration with noise and converts 4096 samples of
+a 0.9 V-peak sine at 1967/4096 MHz (480.2 kHz), coherent, with every noise source on. SNDR,
+SFDR and ENOB come from the unwindowed FFT of the codes (meas/sndr.py), with everything but DC
+and the fundamental's bin counted as noise and distortion.
+
+The convert bench runs the same model on its eight inputs with the terms that it loaded into the
+transistors and prints model_error_lsb, the largest code difference. The block decks draw their
+own mismatch, so the comparison is made at the nominal runs of every corner only.
+
 Changes from the plan
 ---------------------
 
@@ -304,3 +396,17 @@ Changes from the plan
 - In ngspice the sequencer runs through Verilator instead of Icarus. Icarus through d_cosim
   (ivlng) never got past time zero with this sequencer, while its registers were still unknown.
   Icarus still runs the logic testbench and the reset test.
+- The block decks of the model drive the array's bottom plates straight from sources instead of
+  through the drivers and strings. The transfers are capacitance ratios, and a driver's output
+  resistance R changes them at 1 MHz by about (2 pi f R C)^2, under 1e-4 for any driver below
+  2 kohm on bit 9's 0.64 pF. The strings' tap voltages come from their own
+  operating point, and the drivers swing exactly between VSSA and VREF at DC.
+- The weights of the model are taken with the preamp parked, divided by the sampler's gain,
+  where the plan takes them at the conversion common mode with the preamp biased (see Real-number
+  model).
+- The linearity calibrations at plus and minus 3 sigma put the threshold at 8.1 mV, three times
+  the 2.7 mV that the offset rows allow, because a bench run sees one seed and cannot take the
+  spread of the others. The measured sigma is 1.95 to 1.99 mV.
+- The offset bench searches +-250 mV instead of +-30 mV, so that the model still gets a threshold
+  when a preamp is badly mismatched.
+

@@ -90,8 +90,8 @@ def main():
     for label in ("calibration", "plus", "minus"):
         terms = " ".join(str(int(printed[f"{label}_term{bit}"])) for bit in range(6, 10))
         print(f"# {label}: terms {terms}")
-    print(f"calibration_null_margin_codes = {int(flags[2])}")
-    print(f"offset_3sigma_null_margin_codes = {int(min(flags[5], flags[8]))}")
+    print(f"calibration_null_margin_codes = {flags[2]:.3f}")
+    print(f"offset_3sigma_null_margin_codes = {min(flags[5], flags[8]):.3f}")
     print(f"offset_3sigma_saturated = {int(max(flags[3], flags[6]))}")
     print(f"offset_3sigma_mv = {3 * OFFSET_SIGMA_BOUND * 1e3:.2f}")
     print(f"lsb_mv = {lsb * 1e3:.5f}")

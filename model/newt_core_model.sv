@@ -93,6 +93,16 @@ module newt_core_model (
     after_reset = 1'b1;
   end
 
+  // top plate without noise, and the calDAC step at code c, both in hold-state volts
+  function automatic real top_plate();
+    return hold_gain * (held + v_dac(dac, sub, cal));
+  endfunction
+
+  function automatic real cal_step(input logic [5:0] c);
+    logic [5:0] low = (c == 6'd63) ? 6'd62 : c;
+    return hold_gain * (v_dac(dac, sub, low + 6'd1) - v_dac(dac, sub, low));
+  endfunction
+
   // comparator: one decision per latch pulse, held until the next
   always @(posedge latch) begin
     real top;

@@ -50,23 +50,26 @@ module newt_model_run;
     end
   endtask
 
-  // Null codes are on the cal bus in the last clock of each direction. The margin is the
-  // distance of the nearest one from the ends of the calDAC.
+  // Null codes are on the cal bus in the last clock of each direction. The model's top plate
+  // there places the balance between codes, and the margin is the distance of the nearest
+  // balance from the ends of the calDAC.
   realtime busy_since = 0.0;
-  int      null_margin = 63;
+  real     null_margin = 63.0;
 
   always @(posedge cal_busy) begin
     busy_since = $realtime;
-    null_margin = 63;
+    null_margin = 63.0;
   end
 
   always @(posedge clk) if (cal_busy) begin
-    int n;
+    int  n;
+    real balance;
     n = int'($floor(($realtime - busy_since) / PERIOD));
     if (n < 640 && n % 10 == 9) begin
       #1;
-      if (int'(cal) < null_margin) null_margin = int'(cal);
-      if (63 - int'(cal) < null_margin) null_margin = 63 - int'(cal);
+      balance = real'(cal) - (core.top_plate() - core.threshold_cal) / core.cal_step(cal);
+      if (balance < null_margin) null_margin = balance;
+      if (63.0 - balance < null_margin) null_margin = 63.0 - balance;
     end
   end
 
@@ -84,7 +87,7 @@ module newt_model_run;
     $display("%s_terms_valid = %0d", label, terms_valid);
     $display("%s_saturated = %0d", label, cal_saturated);
     $display("%s_aborted = %0d", label, cal_aborted);
-    $display("%s_null_margin = %0d", label, null_margin);
+    $display("%s_null_margin = %.3f", label, null_margin);
   endtask
 
   // the next conversion samples an input set just after a result
