@@ -300,3 +300,87 @@ reviewer with the specification and the plan, by hand calculation only.
      - Fixed: the weights run differs from the conversion run only in XSPICE stimulus, and both
        print all 130 unit capacitances. The bench fails on any difference.
      - convert bench.
+
+Review of the model and its benches
+-----------------------------------
+
+The real-number model, the way its parameters are taken from block decks, and the linearity,
+sndr and model-agreement benches were read by one fresh reviewer with the specification, the
+plan and the model's description only, by hand calculation. It found the equations, the LSB and
+calDAC scale, the recursion, the FFT set-up, the harmonic terms, the parked-preamp weights and
+the direct bottom-plate drive sound. Its findings, as checked against the model and the runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Status and fix
+     - Covered by
+   * - M1
+     - major
+     - The sign-dependent charge at the sampling edge (up to the 0.25 LSB budget) is a step at
+       mid-scale that the model, which takes the sampler's gain from +-0.2 V only, cannot show.
+       It would add to the model's DNL at the mid-scale carry.
+     - Not taken into the model. The charge bench measures it on transistors at every corner
+       (0.13 LSB worst at ff_hot in the CI run of 562e669), and the worst model DNL over 80 seeds
+       plus that residue stays under 0.5 LSB. Taking it into every linearity run would cost one
+       charge deck (60 s) per seed.
+     - sampling_charge row; convert bench at +-0.1 V (model_error_lsb).
+   * - M2
+     - major
+     - The plan allows a comparator offset of up to 12 mV on one part, while the range check runs
+       at 8.1 mV, so a part with 10 to 12 mV and a heavy bit 9 would saturate.
+     - Not taken. The specification and the plan budget the offset at 3 sigma, and the check
+       uses three times the largest sigma that the offset rows allow. The row prints the margin
+       of the nearest null at 8.1 mV, 7 codes or more, which leaves room for about 3 mV more.
+       The measured sigma is about 2 mV, so 12 mV is 6 sigma. A null on code 0 or 63 counts as
+       saturated, and the row asks for one code from either end.
+     - calibration_offset_range row (model, 20 seeds, every corner).
+   * - M3
+     - major
+     - At nominal corners the terms are about zero, so the model-agreement codes never exercise
+       the CAL unit's weight, on which every corrected code depends.
+     - Fixed: the convert bench also computes the weights run's figures (weights of bits 9 to 4,
+       SUB and CAL, the calDAC step and the terms) from the model's equations and compares them
+       with the transistors' weights run. At tt they agree within 0.008 LSB and give the same
+       terms.
+     - model_weights row (own, every corner).
+   * - M4
+     - major
+     - $dist_normal returns integers, so a sigma in volts would draw zero noise.
+     - Already handled: the model draws with a sigma of 1e6 and scales the result.
+     - SNDR changes with the seed; logic testbench (terms within their noise allowance).
+   * - M5
+     - minor
+     - A ramp of 4 LSB beyond full scale can miss code 0 or 1023 when the offset and the end
+       codes move.
+     - Fixed: the ramp runs 16 LSB beyond each end, and the bench fails if code 0 or 1023 does
+       not appear.
+     - unit tests of meas/linearity.py.
+   * - M6
+     - minor
+     - With 20 steps per LSB every code width is known to 0.05 LSB only.
+     - Kept: 0.05 LSB is the resolution that the ramp must give. The worst DNL over 80 seeds
+       leaves more margin than that.
+     - dnl row.
+   * - M7
+     - minor
+     - A clock period rounded to whole nanoseconds would break coherent sampling.
+     - Already handled: the model runs at 1 ps resolution and the clock is exactly 62.5 ns.
+     - unit test of meas/sndr.py with an ideal quantiser.
+   * - M8
+     - minor
+     - kT/C with a series capacitance would be sqrt(2) too large.
+     - Already handled: the capacitance is per side, from a differential test current.
+     - topnode deck.
+   * - M9
+     - minor
+     - The sign of the N-side transfers is not defined, and the topnode deck might not use the
+       drawn array.
+     - Already handled: meas/model.py turns the N-side sign and fails on a transfer of the wrong
+       sign (unit test); the deck is simulated with the extracted array through the netlist of
+       the corner.
+     - tests/test_model.py.

@@ -131,3 +131,36 @@ Planted preamp fault crashed the charge post
   the sign-off counts a crash as no catch. The guard now refuses only a step under 1 percent of
   an LSB (nulls that do not follow the code), and the faulty runs read 3.4 to 5.3 LSB of residue
   against the 0.25 LSB limit.
+
+Real-number model
+-----------------
+
+Model gain taken with the preamp turned on
+  The first sampler-gain measurement held +0.2 V and -0.2 V with the preamp turned on, as in
+  conversion, and read a gain 1.3 percent above the ratio of the small-signal transfers. The
+  model's LSB would then have been 1.5 percent small, 8 codes at 0.85 V. The preamp at 0.2 V
+  off balance loads the top plates with its large-signal capacitance, which plays no part at the
+  decisions, because the SAR decides at balance where the preamp's charge is the same for every
+  code. The gain is now taken with the preamp parked (0.9986 at tt, the sampler's own charge), and
+  the model's codes of the convert bench's eight inputs match the transistors' at tt.
+
+Model LSB without the sampler's gain
+  The first model took its weights from the parked transfers alone. Its LSB came out 0.24
+  percent small, and two of the eight codes of the convert bench differed by one (model_error_lsb
+  1 at tt, the row's limit). Dividing by the sampler's gain brought the difference to zero.
+
+Floating calDAC code input in the tap deck
+  One string's code input was written as {vdd} on the instance line. ngspice took that as a
+  node named {vdd}, left floating, and the half-driven decoder loaded the lower half of the
+  calDAC string, so tap 32 read 0.37 V instead of 0.46 V. The input is now tied to the supply
+  node, and the model fails on taps that do not rise from VSSA.
+
+Parked state never reached in the topnode deck
+  The control loop switched the preamp to its parked state under `if $state eq parked`, which
+  ngspice reads as a comparison of vectors, so the parked transfers repeated the hold ones to
+  six digits. The switch now sits at the end of the first pass of the loop.
+
+SystemVerilog features missing in Icarus
+  A case statement on a string and an associative array with string keys compiled but failed
+  at run time with VVP errors, so no model parameter was set. The parameter loader uses an
+  if-chain and a queue of names, and fails on an unknown, repeated or missing name.

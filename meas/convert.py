@@ -196,8 +196,16 @@ def model_convert(folder, root, header, netlist, vref, inputs, terms):
         handle.write("".join(f"{value:.9e}\n" for value in inputs))
     printed = model.run(folder, root, params, "convert", inputs=path,
                         terms=",".join(str(term) for term in terms))
-    return [int(value) for value in model.need(printed, [f"model_code{index}" for index in
-                                                         range(1, len(inputs) + 1)], "model")]
+    codes = [int(value) for value in model.need(printed, [f"model_code{index}" for index in
+                                                          range(1, len(inputs) + 1)], "model")]
+    return codes, model.weights_of(params)
+
+
+def weight_differences(run, modelled):
+    """{name: model weight - transistor weight} in LSB, for bits 9 to 4, SUB and CAL."""
+    names = [(bit, run["bits"][bit], modelled["bits"][bit]) for bit in sorted(run["bits"], reverse=True)]
+    names += [(name, run[name], modelled[name]) for name in ("sub", "cal")]
+    return {name: other - value for name, value, other in names}
 
 
 def model_error(codes, model_codes):
@@ -239,8 +247,9 @@ def main(argv):
         model_codes = None
         if case == "convert" and model.mismatch_seed(header) is None:
             began = monotonic()
-            model_codes = model_convert(folder, root, header, netlist, vref, applied, terms)
+            model_codes, modelled = model_convert(folder, root, header, netlist, vref, applied, terms)
             error_lsb = model_error(codes, model_codes)
+            differences = weight_differences(result, modelled)
             model_seconds = monotonic() - began
     except (RuntimeError, ValueError) as error:
         sys.exit(f"convert: {error}")
@@ -251,6 +260,11 @@ def main(argv):
         for index, code in enumerate(model_codes, 1):
             print(f"model_code{index} = {code}")
         print(f"model_error_lsb = {error_lsb}")
+        for name, difference in differences.items():
+            print(f"model_weight{name}_difference_lsb = {difference:.4f}")
+        print(f"model_weight_error_lsb = {max(abs(value) for value in differences.values()):.4f}")
+        print(f"model_caldac_step_lsb = {modelled['step']:.5f}")
+        print("# model terms " + " ".join(str(term) for term in modelled["terms"]))
         print(f"model_wall_s = {model_seconds:.1f}")
     lines = make_figures(applied, codes, vref, terms)
     print("\n".join(lines))

@@ -9,7 +9,7 @@ from meas import hostvec, model
 
 STEPS_PER_LSB = 20        # 0.05 LSB of resolution on every code width
 RAW_STEPS_PER_LSB = 8
-MARGIN_LSB = 4
+MARGIN_LSB = 16
 OFFSET_SIGMA_BOUND = 2.7e-3   # the largest sigma that the offset rows allow
 
 

@@ -113,6 +113,28 @@ def parameters(topnode, taps, offset, reset, distortion, vref, temp, seed, noise
     return result
 
 
+def v_dac(params, dac, sub, cal):
+    """The model's input-referred top-plate change for P-side bits dac (9..4), SUB and CAL codes."""
+    track = 0b100000
+    total = sum((params[f"p_bit{bit}"] + params[f"n_bit{bit}"]) * params["vref"]
+                * ((dac >> (bit - 4) & 1) - (track >> (bit - 4) & 1)) for bit in BITS)
+    total += (params["p_sub"] * (params[f"sub_tap{sub}"] - params["sub_tap0"])
+              - params["n_sub"] * (params[f"sub_tap{16 - sub}"] - params["sub_tap16"]))
+    total += (params["p_cal"] * (params[f"cal_tap{cal}"] - params["cal_tap32"])
+              - params["n_cal"] * (params[f"cal_tap{64 - cal}"] - params["cal_tap32"]))
+    return total
+
+
+def weights_of(params):
+    """The weights run's figures (weights in LSB, calDAC step, terms) from the model's equations.
+
+    Each step is the hold-state top-plate change between the weights run's two states.
+    """
+    steps = {name: params["hold_gain"] * (v_dac(params, *to) - v_dac(params, *start))
+             for name, start, to in weights.elements()}
+    return weights.weights(steps, params["vref"])
+
+
 def lsb_volts(params):
     """The input LSB: the array's 65 units swung over VREF make 1040 LSB."""
     units = [f"bit{bit}" for bit in BITS] + ["sub", "cal"]

@@ -157,3 +157,30 @@ def test_the_sampler_gain_divides_the_transfers():
     topnode["sample_gain"] = 0.5
     with pytest.raises(ValueError):
         parameters(topnode, taps, offset, reset)
+
+
+def test_weights_of_an_ideal_model():
+    found = model.weights_of(parameters(*ideal_blocks()))
+    assert found["bits"][9] == pytest.approx(512, abs=1e-6)
+    assert found["bits"][4] == pytest.approx(16, abs=1e-6)
+    assert found["sub"] == pytest.approx(16, abs=1e-6)
+    assert found["step"] == pytest.approx(0.25, abs=1e-9)
+    assert found["terms"] == (0, 0, 0, 0)
+
+
+def test_weights_of_see_a_heavy_bit():
+    params = parameters(*ideal_blocks())
+    lsb = model.lsb_volts(params)
+    params["p_bit8"] += lsb / params["vref"]     # bit 8 one LSB heavy
+    found = model.weights_of(params)
+    assert found["bits"][8] - 2 * found["bits"][7] == pytest.approx(1.0, abs=0.01)
+    assert found["terms"][2] == 4                 # e_8 in quarter LSB
+
+
+def test_weight_differences_keep_their_sign():
+    run = {"bits": {9: 512.0, 8: 256.0}, "sub": 16.0, "cal": 16.0}
+    other = {"bits": {9: 512.1, 8: 255.8}, "sub": 16.0, "cal": 15.9}
+    found = convert.weight_differences(run, other)
+    assert found[9] == pytest.approx(0.1) and found[8] == pytest.approx(-0.2)
+    assert found["cal"] == pytest.approx(-0.1)
+    assert convert.weight_differences(other, run)[8] == pytest.approx(0.2)
