@@ -60,8 +60,9 @@ supply, temperature and passive ranges (`make crossings`).
 The project needs these tools on the machine: `signoff`, the sign-off command that judges every
 row (only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is
 on the pending list), ngspice 45 with XSPICE and its vlnggen script, Verilator, Icarus Verilog,
-Magic and Netgen (which `signoff` uses for the drawn array), Python 3 with numpy and pytest, the
-klayout Python module, and the SKY130 PDK under `$PDK_ROOT`. Two commands do all the set-up on a
+Magic and Netgen (which `signoff` uses for the drawn array), OpenROAD-flow-scripts under
+`$FLOW_HOME` with OpenROAD and Yosys, Python 3 with numpy and pytest, the klayout Python module,
+and the SKY130 PDK under `$PDK_ROOT`. Two commands do all the set-up on a
 fresh machine and run the work:
 
 ```
@@ -71,12 +72,15 @@ make test       # unit tests of the measurement code, lint, logic testbench and 
 
 `make wake` prints the wake-up time and both supply currents and ends with every row of the
 bench met. `make BENCH CORNER=ss_cold` runs any bench (wake, convert, overload, calnull, thd,
-charge, offset, settle, top_reset) at one corner. `make convert` prints its eight codes and every
-figure of the weights run, and then ends with make's Error 1, because the model_agreement row of
-that bench has no figure until the real-number model exists. `make signoff` runs the whole
-sign-off. `.ci/run` builds everything from source, runs `make test`, then `signoff run` on every
-configuration in signoff/ and fails on SIGNOFF FAIL. What is not met or not built yet is listed,
-with its reason, in signoff/pending.
+charge, offset, settle, top_reset, linearity, sndr) at one corner; the linearity bench runs its
+20 mismatch seeds there. `make flow` takes the sequencer through the stock OpenROAD flow into
+build/flow. `make signoff` runs the whole sign-off. `.ci/run` builds everything from source, runs
+`make test`, then `signoff run` on every configuration in signoff/ and fails on SIGNOFF FAIL.
+What is not met or not built yet is listed, with its reason, in signoff/pending.
+
+The datasheet's plots are made from the run folders of a sign-off run by
+`python3 doc/plots.py build/signoff/newt/spec LABEL` (it needs matplotlib, which CI does not
+install because CI makes no plots).
 
 ## Contents
 
@@ -85,13 +89,15 @@ with its reason, in signoff/pending.
 | analog/ | one leaf cell a file, and newt_core.spice, which wires them with the boundary cells and wire loads |
 | layout/ | the klayout.db script that draws one side's capacitor array, and the script of its picture |
 | rtl/ | the sequencer (newt_seq), its calibration engine (newt_cal), term registers and correction adder, and the d_cosim wrapper |
-| tb/ | the sequencer's self-checking testbench and its reset test (Icarus) |
+| model/ | the real-number model of the analog core (newt_core_model) and the top module that runs it around the sequencer for the linearity, sndr and convert benches |
+| tb/ | the sequencer's self-checking testbench around the model, and its reset test (Icarus) |
+| flow/ | the script, configuration and constraints that take the sequencer through the stock OpenROAD flow, and the testbench of its power analysis |
 | benches/ | ngspice decks of the benches and the shared whole-converter harness |
-| meas/ | measurement and bench-generation code (host vectors, codes, best line, weights, THD, wake time, calibration nulls) |
+| meas/ | measurement and bench-generation code (host vectors, codes, best line, weights, THD, wake time, calibration nulls, the model's block runs and parameters, DNL and INL, SNDR) |
 | tests/ | pytest tests of meas/, and tests/faults/ with the planted faults |
 | signoff/ | the sign-off configurations (newt.toml, and cdac.toml for the drawn array), the locked limits and the pending list |
 | crossings/, records/ | configurations of the records that run outside CI (`make crossings`, `make calibrate`) |
-| doc/ | the design description, the design review, the design failures and the records |
+| doc/ | the datasheet, the design description, the design review, the design failures, the records, and the script of the datasheet's plots |
 
 ## Benches
 
