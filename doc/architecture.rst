@@ -347,9 +347,11 @@ corner's header and netlist (meas/model.py):
 
 The SAR decides at balance, where the preamp holds the same charge for every code, so the code
 edges are set by the charge sampled with the preamp parked and not by the preamp's input
-capacitance in hold. That is why the transfers are taken with the preamp parked. At tt they
-give an LSB of 1.847 mV before and 1.850 mV after the sampler gain of 0.9986, against 1.8515 mV
-from the transistor codes of the convert bench (the same eight inputs, nominal tt).
+capacitance in hold. That is why the transfers are taken with the preamp parked. In the CI run
+of commit 167d1f3 at tt, the model's LSB is 1.8498 mV with the sampler gain of 0.9986 (it would be
+1.847 mV without it), against 1.8515 mV from the line through the transistor codes of the convert
+bench. Bit 9's transfer is 0.4460 in hold and 0.4727 parked there, a ratio of 0.9435, and g,
+that ratio times the sampler gain, is 0.942.
 
 Linearity and SNDR benches
 --------------------------

@@ -76,7 +76,7 @@ Conversion                                  16 clocks (1 us): 5 track, 1 hold, 1
 Sampling edge                               the falling edge that starts step 5
 Result                                      data and data_valid at the falling edge that
                                             ends step 15, 11 clocks after the sampling edge
-pd release to first code                    18 clocks
+pd release to first code                    17 to 18 clocks (1.09 us in the wake bench)
 Calibration                                 643 clocks (40.2 us) from the edge that samples
                                             cal_start to the commit
 First code after a calibration              16 clocks after the commit
@@ -134,3 +134,189 @@ Host duties
   through the term port or raise cal_start once. Read terms_valid, cal_aborted and
   cal_saturated after each calibration.
 - Store the terms if they must survive a loss of VDDD; rst_n clears them.
+
+Performance
+-----------
+
+Every figure below comes from the clean-clone CI run of commit 167d1f3, whose `signoff run` on
+signoff/newt.toml ended SIGNOFF PASS. "Transistors" means the whole converter or its blocks in
+ngspice, every analog block on its transistor schematic with both arrays extracted from the drawn
+layout. "Model" means the real-number model around the real sequencer, with every parameter
+taken from block decks of the same corner and seed in the same run. Corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 95 C) and ff_hot (1.98 V, 95 C), resistors and
+capacitors high at the slow and low at the fast corners.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 34 14 16 18 18
+
+   * - Row
+     - Limit
+     - Result
+     - Corner
+     - Source
+   * - Wake-up with retained terms, pd release to the first code within 1 LSB
+     - at most 2 us (stretch 1.5)
+     - 1.09 us
+     - every corner
+     - transistors (wake)
+   * - Power-down current, VDDA and VREF
+     - at most 3 uA
+     - 0.0093 uA
+     - ff_hot
+     - transistors (wake)
+   * - Active current at 1 MS/s, supply and reference
+     - at most 700 uA
+     - 194 uA: 53.1 analog, VREF and boundary cells, 140.9 logic
+     - tt
+     - transistors (wake) and the flow's power analysis
+   * - Sampler THD into the DAC load, 0.9 V peak, 484 kHz
+     - at most -66 dBc
+     - -98.7 dBc
+     - worst, ss_cold
+     - schematic (thd)
+   * - DNL after calibration, 20 mismatch seeds
+     - within +-0.5 LSB
+     - 0.35 LSB
+     - worst, tt seed 9
+     - model (linearity)
+   * - INL after calibration, 20 mismatch seeds
+     - within +-1 LSB
+     - 0.24 LSB
+     - worst, ss_cold seed 13
+     - model (linearity)
+   * - INL before calibration, reported
+     - none
+     - 0.38 LSB
+     - worst, tt and ff_hot
+     - model (linearity)
+   * - SNDR after calibration, 0.9 V-peak sine at 480.2 kHz
+     - at least 56 dB (stretch 59)
+     - 60.9 dB
+     - worst, ss_hot
+     - model (sndr)
+   * - Comparator offset before calibration, reported
+     - none
+     - 1.95 mV sigma
+     - tt, 20 seeds
+     - transistors (offset)
+   * - Eight DC inputs, same terms, model against transistor codes
+     - within +-1 LSB
+     - 1 LSB (0 at tt and ss_cold)
+     - worst, ss_hot and ff_hot
+     - model and transistors (convert)
+   * - Eight DC codes against their best line, own terms loaded
+     - at most 1 LSB
+     - 0.24 LSB
+     - tt
+     - transistors (convert)
+   * - The same with mismatch, two seeds a corner
+     - at most 1 LSB
+     - 0.52 LSB
+     - worst, ff_hot seed 1
+     - transistors (convert)
+   * - Logic testbench around the model, failed checks
+     - 0
+     - 0 of 156
+     - no corner
+     - RTL and model in Icarus
+   * - Reset test, unknown outputs
+     - 0
+     - 0
+     - no corner
+     - RTL in Icarus
+   * - Setup and hold slack of the routed sequencer, 5 percent derate
+     - at least 0 ns
+     - 0.42 ns setup (slow), 0.11 ns hold (fast)
+     - slow and fast Liberty
+     - OpenROAD flow
+   * - Routing and DRC violations of the stock flow
+     - 0
+     - 0
+     - no corner
+     - OpenROAD flow
+
+SNDR by corner, with SFDR and ENOB, from 4096 samples of the model with kT/C, comparator and
+calibration noise on:
+
+=========  =========  =========  =========  ====================
+Corner     SNDR (dB)  SFDR (dB)  ENOB       Full scale (model)
+=========  =========  =========  =========  ====================
+tt         61.0       82.8       9.85       1.894 V
+ss_cold    61.2       82.0       9.87       1.904 V
+ss_hot     60.9       79.6       9.83       1.904 V
+ff_hot     61.0       82.1       9.84       1.882 V
+=========  =========  =========  =========  ====================
+
+The comparator noise in these runs (85 to 166 uV rms) is an estimate from .noise of the preamp,
+because ngspice's devices are silent in a transient. DNL and INL are the worst over 20 seeds:
+
+=========  ================  ================  ==================
+Corner     DNL after (LSB)   INL after (LSB)   INL before (LSB)
+=========  ================  ================  ==================
+tt         0.35              0.24              0.38
+ss_cold    0.30              0.24              0.30
+ss_hot     0.25              0.20              0.31
+ff_hot     0.25              0.19              0.38
+=========  ================  ================  ==================
+
+The kit's MIM mismatch (0.16 percent for one 3 x 3 um unit) leaves the array within 0.4 LSB of
+INL even before calibration. Calibration acts mostly at bit 9's carry at mid-scale. In the plot
+below (tt, seed 1) it takes the DNL there from -0.5 LSB to +0.25 LSB, one quarter-LSB step of the
+terms.
+
+Full scale and gain error
+-------------------------
+
+The full scale is 1024 LSB with LSB = 2 VREF eta / 1040, where eta is the array's share of the
+top-plate capacitance at the sampling edge. It is reported and not trimmed.
+
+=========  ======  ===============  ===========
+Corner     eta     Full scale (V)   Gain error
+=========  ======  ===============  ===========
+tt         0.963   1.896            -5.2 %
+ss_cold    0.967   1.904            -4.8 %
+ss_hot     0.967   1.904            -4.8 %
+ff_hot     0.956   1.883            -5.8 %
+=========  ======  ===============  ===========
+
+These come from the convert bench's line through eight DC codes on transistors (nominal runs).
+The offset of that line is 0.5 LSB at tt.
+
+Current, figure of merit and area
+---------------------------------
+
+At tt the analog blocks, the reference and the boundary cells draw 53.1 uA in conversion
+(transistors, wake bench) and the routed sequencer 140.9 uA (the flow's power analysis at the
+typical Liberty corner, with the activity of its routed netlist converting in Icarus). The macro
+therefore takes 349 uW at 1.8 V and 1 MS/s. With the ENOB of 9.85 at tt, the Walden figure of
+merit P / (2^ENOB fs) is about 380 fJ per conversion step, most of it the sequencer's clock.
+
+Each capacitor array is 4591 um2 as drawn (two arrays, 9182 um2), and the placed and routed
+sequencer has a core of 22847 um2 with 1290 cells. The other analog blocks are not drawn, so no
+macro area is given.
+
+Curves
+------
+
+.. image:: newt_linearity.png
+
+DNL and INL of the model at tt, mismatch seed 1, before and after calibration (linearity bench,
+run folder tt_sample_1).
+
+.. image:: newt_spectrum.png
+
+Spectrum of the model's codes at tt with every noise source on (sndr bench).
+
+.. image:: newt_wake.png
+
+Codes of the whole converter on transistors through power-down and wake-up at tt (wake bench).
+The first code after the release is the steady code, 1.09 us after pd falls.
+
+.. image:: newt_cdac_layout.png
+
+One side's capacitor array as drawn: 65 units in a 5 x 13 common-centroid grid inside a ring of
+40 dummies.
+
+The plots are made by doc/plots.py from the run folders of that CI run, and the layout picture
+by `make layout-picture`.

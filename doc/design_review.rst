@@ -2,12 +2,12 @@ Design review
 =============
 
 The plan was reviewed three times by reviewers who had only the NEWT specification and the plan
-in front of them, and the first circuit and the changed plan were reviewed after that. They worked cases through it by reading and hand calculation, and reported
-only faults that they could show with a failing case. The first review came before any design
-work (R1 to R9), a second one read the same plan again (S1 to S4), and a third one read the plan
-as built, with its changes (N1 to N8). The tables below keep each fault, what we did about it,
-and the test or run that covers it. "Open" means that the covering run is not built yet and the
-item stands in signoff/pending.
+in front of them, and the first circuit, the changed plan and the model were reviewed after
+that. They worked cases through it by reading and hand calculation, and reported only faults
+that they could show with a failing case. The first review came before any design work (R1 to
+R9), a second one read the same plan again (S1 to S4), and a third one read the plan as built,
+with its changes (N1 to N8). The tables below keep each fault, what we did about it, and the
+test or run that covers it.
 
 First review of the plan
 ------------------------
@@ -42,10 +42,11 @@ First review of the plan
      - major
      - Model weights taken from the array alone miss 40 to 60 fF of top-plate parasitics, so
        model and transistor codes differ by 13 to 19 LSB at +0.8 V.
-     - The weights run measures every weight on the whole top-plate node at balance, and the
-       convert bench measures eta on the whole converter.
-     - Open: model_agreement comes with the model, which will take its weights from the weights
-       run.
+     - The model takes every unit's transfer on the whole top-plate node (sampler held, preamp
+       parked as at the sampling edge, wire loads, extracted array), divided by the sampler's
+       own gain, and the convert bench compares it with the transistors.
+     - model_agreement row at every corner: 1 LSB worst, 0 at tt and ss_cold; model_weights
+       row: 0.0075 LSB worst (CI run of 167d1f3).
    * - R4
      - major
      - rst_n started a 40 us calibration before every bench.
@@ -82,13 +83,15 @@ First review of the plan
      - The LSB was written with 1024 instead of 1040, and the noise budget carried the sampler
        2 dB better than its row.
      - LSB = 2 VREF eta / 1040 everywhere; gain error reported, not trimmed.
-     - convert bench prints eta, lsb_mv and full_scale_v; thd row. The sndr row is open.
+     - convert bench prints eta, lsb_mv and full_scale_v; thd row; sndr row, 60.9 dB worst with
+       the sampler's HD2 and HD3 from the thd deck (CI run of 167d1f3).
    * - R9
      - minor
      - Whole-converter runs at a 15-minute ceiling would take 40 to 75 minutes of CI.
      - Per-run targets: 5 minutes at tt for a whole-converter run.
-     - The run time of every bench is in the README. A whole-converter run took 288 to 399 s at
-       tt in CI, around the 5-minute target and over it for the convert bench.
+     - The run time of every bench is in the README. A whole-converter run takes 106 to 254 s in
+       CI, a linearity run 36 to 51 s (over the 30 s target), and the planted model fault aims at
+       the sndr row (four runs). The whole CI run of 167d1f3 took 31.1 minutes.
 
 Second review of the plan
 -------------------------
@@ -110,16 +113,17 @@ Second review of the plan
      - Fixed: the engine holds the reset for two clocks. The top_reset bench settles both top
        plates from 1.43 V and 0.31 V to VREF within its one clock at every corner and crossing.
      - calnull bench at every corner with two seeds (rows calibration_null_range and
-       calibration_null_history); top_plate_reset row. The comparison with the model comes with
-       the model.
+       calibration_null_history); top_plate_reset row. The model's calibration nulls are checked
+       at +-3 sigma by the calibration_offset_range row.
    * - S2
      - major
      - A comparator with 5 mV of offset sigma passes every row, yet a 2.5-sigma part cannot be
        calibrated, because each null sits at 1 LSB plus capacitor error plus offset.
-     - Not built yet. The measured offset sigma is 1.94 mV at tt (3 sigma 5.8 mV), well inside
-       the range.
-     - Open: the linearity calibrations will run with +-3 sigma comparator offset and reset
-       injection of the same corner, failing on cal_saturated.
+     - Each linearity run repeats its seed's calibration with the comparator threshold at +8.1 mV
+       and -8.1 mV (three times the 2.7 mV sigma that the offset rows allow) and the seed's reset
+       injection. The measured sigma is 1.93 to 1.98 mV.
+     - calibration_offset_range row (model, 20 seeds, every corner): the nearest null stays
+       7.3 codes or more from a rail (CI run of 167d1f3).
    * - S3
      - major
      - With the reset PMOS n-wells on VREF, top plates at up to 1.48 V, or an input beyond full
@@ -156,8 +160,8 @@ Review of the plan as built
      - The convert bench measures eta = 0.961 and a 1.892 V full scale at tt, and 0.954 and
        1.879 V at ff_hot, so the margin over the 0.9 V peak is at least 39 mV a side. The offset sigma is 1.94 mV, not the 5.5 mV assumed. The
        shortfall from 2 V is reported as gain error, as the plan says.
-     - convert bench (eta, full_scale_v) at every corner. The clip margin at the worst seed comes
-       with the sndr row (open).
+     - convert bench (eta, full_scale_v) at every corner; sndr row, whose model full scale is
+       1.882 V at ff_hot, with no clipping (SNDR 61.0 dB there).
    * - N2
      - major
      - The IBIAS pin is clamped to VSSA in power-down, so a host bias that keeps flowing goes to
@@ -325,9 +329,9 @@ the direct bottom-plate drive sound. Its findings, as checked against the model 
        mid-scale that the model, which takes the sampler's gain from +-0.2 V only, cannot show.
        It would add to the model's DNL at the mid-scale carry.
      - Not taken into the model. The charge bench measures it on transistors at every corner
-       (0.13 LSB worst at ff_hot in the CI run of 562e669), and the worst model DNL over 80 seeds
-       plus that residue stays under 0.5 LSB. Taking it into every linearity run would cost one
-       charge deck (60 s) per seed.
+       (0.13 LSB worst at ff_hot), and the worst model DNL over 80 seeds (0.35 LSB) plus that
+       residue stays under 0.5 LSB (CI run of 167d1f3). Taking it into every linearity run would
+       cost one charge deck (50 s) per seed.
      - sampling_charge row; convert bench at +-0.1 V (model_error_lsb).
    * - M2
      - major
@@ -335,7 +339,7 @@ the direct bottom-plate drive sound. Its findings, as checked against the model 
        at 8.1 mV, so a part with 10 to 12 mV and a heavy bit 9 would saturate.
      - Not taken. The specification and the plan budget the offset at 3 sigma, and the check
        uses three times the largest sigma that the offset rows allow. The row prints the margin
-       of the nearest null at 8.1 mV, 7 codes or more, which leaves room for about 3 mV more.
+       of the nearest null at 8.1 mV, 7.3 codes or more, which leaves room for about 3 mV more.
        The measured sigma is about 2 mV, so 12 mV is 6 sigma. A null on code 0 or 63 counts as
        saturated, and the row asks for one code from either end.
      - calibration_offset_range row (model, 20 seeds, every corner).
@@ -345,14 +349,14 @@ the direct bottom-plate drive sound. Its findings, as checked against the model 
        the CAL unit's weight, on which every corrected code depends.
      - Fixed: the convert bench also computes the weights run's figures (weights of bits 9 to 4,
        SUB and CAL, the calDAC step and the terms) from the model's equations and compares them
-       with the transistors' weights run. At tt they agree within 0.008 LSB and give the same
-       terms.
+       with the transistors' weights run. They agree within 0.0075 LSB at every corner (CI run
+       of 167d1f3).
      - model_weights row (own, every corner).
    * - M4
      - major
      - $dist_normal returns integers, so a sigma in volts would draw zero noise.
      - Already handled: the model draws with a sigma of 1e6 and scales the result.
-     - SNDR changes with the seed; logic testbench (terms within their noise allowance).
+     - logic testbench (calibration with noise, terms within their noise allowance).
    * - M5
      - minor
      - A ramp of 4 LSB beyond full scale can miss code 0 or 1023 when the offset and the end

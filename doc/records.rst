@@ -77,20 +77,20 @@ Crossings
 four crossings of the ranges, without mismatch. The rows are those of the sign-off, and every
 crossing met them (SIGNOFF PASS). The run took 4 minutes on eight cores.
 
-================  =========================  ========  ===========  ========  ===========  ===========
-Block             Bench and figure           tt        ff 1.62 V    ss 1.98 V ss, res and  ff, res and
-                                                       95 C         -40 C     cap low      cap high
-================  =========================  ========  ===========  ========  ===========  ===========
-sampler, arrays   thd, THD (dBc)             -99.3     -85.1        -103.6    -97.3        -106.0
-sampler, preamp   charge, residue (LSB)      0.110     0.111        0.116     0.134        0.095
-strings, drivers  settle, worst error (LSB)  0.016     0.017        0.011     0.015        0.024
-SUB string        settle, tap error (LSB)    0.030     0.026        0.037     0.044        0.023
-preamp, latch     offset, noise (uV)         121       145          96        113          126
-preamp, latch     offset at 0.9 V (mV)       0.015     0.044        0.015     0.044        0.015
-preamp, latch     offset at 1.0 V (mV)       0.015     0.044        0.015     -0.044       0.483
-reset switch      top_reset, residue (mV)    0.000     0.000        0.024     0.000        0.000
-reset switch      top_reset, injection (mV)  0.000     0.000        -0.006    0.000        0.000
-================  =========================  ========  ===========  ========  ===========  ===========
+================  =========================  ========  ===========  ===========  ===========  ===========
+Block             Bench and figure           tt        ff 1.62 V    ss 1.98 V    ss, res and  ff, res and
+                                                       95 C         -40 C        cap low      cap high
+================  =========================  ========  ===========  ===========  ===========  ===========
+sampler, arrays   thd, THD (dBc)             -99.3     -85.1        -103.6       -97.3        -106.0
+sampler, preamp   charge, residue (LSB)      0.110     0.111        0.116        0.134        0.095
+strings, drivers  settle, worst error (LSB)  0.016     0.017        0.011        0.015        0.024
+SUB string        settle, tap error (LSB)    0.030     0.026        0.037        0.044        0.023
+preamp, latch     offset, noise (uV)         121       145          96           113          126
+preamp, latch     offset at 0.9 V (mV)       0.015     0.044        0.015        0.044        0.015
+preamp, latch     offset at 1.0 V (mV)       0.015     0.044        0.015        -0.044       0.483
+reset switch      top_reset, residue (mV)    0.000     0.000        0.024        0.000        0.000
+reset switch      top_reset, injection (mV)  0.000     0.000        -0.006       0.000        0.000
+================  =========================  ========  ===========  ===========  ===========  ===========
 
 The crossings use the ss and ff corners with typical passives where no passive corner is named,
 and 1.8 V, 27 C for tt. The limits are -66 dBc, 0.25 LSB, 0.1 LSB, 0.2 LSB, 250 uV and 0.1 mV.

@@ -71,7 +71,8 @@ module newt_core_model (
     return sum;
   endfunction
 
-  // sampler: x = v - tau dv/dt, held = x + a2 x^2 - a3 x^3 + offset + kT/C
+  // sampler: x = v(t) - tau dv/dt, from the last update of the input,
+  // held = x + a2 x^2 - a3 x^3 + offset + kT/C
   // HD2 and HD3 enter by magnitude, because the thd bench gives no sign; a3 compresses.
   function automatic real sampled(input real v, input real slope, input real age);
     real a2 = 2.0 * 10.0 ** (hd2_dbc / 20.0) / hd_amplitude;

@@ -20,36 +20,47 @@ reference, a 10 uA bias current and a 16 MHz clock from the host.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 562e669, whose
-`signoff run` ended SIGNOFF PASS on signoff/cdac.toml and SIGNOFF OPEN on signoff/newt.toml
-(every failing item is on the pending list, and both planted faults of newt.toml and the layout
-fault of cdac.toml were caught). The figures are ngspice simulations of the whole converter or
-its blocks with every analog block on transistors from its schematic, the kit's junction areas
-and estimated wire loads, and both capacitor arrays extracted from their drawn layout
-(capacitance only). The real-number model does not exist yet, so the rows that the
-specification judges on the model are not measured.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 167d1f3, whose
+`signoff run` ended SIGNOFF PASS on both signoff/cdac.toml and signoff/newt.toml, with all four
+planted faults caught (three in newt.toml, the layout fault in cdac.toml). "Transistors" are
+ngspice simulations of the whole converter or its blocks with every analog block on its
+transistor schematic, the kit's junction areas and estimated wire loads, and both capacitor
+arrays extracted from their drawn layout (capacitance only). "Model" is the real-number model
+around the real sequencer, whose parameters come from block decks of the same corner and seed in
+the same run. doc/datasheet.rst has the full tables and the curves.
 
-| Figure | Limit | Result | Corners |
-|---|---|---|---|
-| Wake-up, pd release to the first code within 1 LSB | at most 2 us (stretch 1.5) | 1.09 us | all four |
-| Power-down current, VDDA and VREF | at most 3 uA | 0.0093 uA | ff_hot |
-| Active current, VDDA, VREF and boundary cells | at most 700 uA | 53.1 uA (logic not counted yet) | tt |
-| Sampler THD, 0.9 V peak, 484 kHz | at most -66 dBc | -98.7 dBc worst (ss_cold), -99.3 at tt | all four |
-| Eight DC codes against their best line, own terms loaded | at most 1 LSB | 0.24 LSB at tt | tt |
-| The same with mismatch, two seeds a corner | at most 1 LSB | 0.52 LSB worst (ff_hot, seed 1) | all four |
-| Codes at +-1.4 V, 1.0 V common mode | 1023 and 0 | 1023 and 0, no change of the next code | all four |
-| First calibration pair of bit 9 after +-0.88 V: null codes inside 0..63 | at least 4 codes from a rail (own row) | 23 codes | all four, two seeds |
-| r_9 after +0.88 V against r_9 after -0.88 V | at most 1 quarter LSB (own row) | 0 | all four, two seeds |
-| Comparator offset, sigma of 20 seeds | reported | 1.96 mV | tt |
-| Comparator offset, sigma of 20 seeds | at most 2.7 mV (own row) | 1.95 mV at ss_cold, 1.99 mV at ff_hot | ss_cold, ff_hot |
-| Comparator noise, input referred, estimate from .noise | at most 250 uV (own row) | 166 uV worst (ff_hot) | all four |
-| Sampling-charge residue | at most 0.25 LSB (own row) | 0.13 LSB worst (ff_hot) | all four |
-| String and driver settling in 28 ns | at most 0.1 LSB (own row) | 0.038 LSB worst (ss_cold) | all four |
-| Top-plate reset from 1.43 V and 0.31 V in one clock | at most 0.1 mV (own row) | 0.018 mV worst (ss_cold) | all four |
-| Drawn array, uncorrected weights (bits 5, 4, SUB) | at most 0.2 LSB (own row, extracted, no mismatch) | 0.047 LSB worst (ff_hot) | tt, ss_cold, ff_hot |
-| Drawn array, DRC and LVS | clean, match | clean, match; 4591 um2 | |
-| eta and full scale, from the convert bench's line | reported | 0.963 and 1.896 V at tt, 0.956 and 1.883 V at ff_hot | all four |
-| DNL, INL and SNDR after calibration, model agreement | see the specification | not measured: the model is not built | |
+| Figure | Limit | Result | Corners | Source |
+|---|---|---|---|---|
+| Wake-up, pd release to the first code within 1 LSB | at most 2 us (stretch 1.5) | 1.09 us | all four | transistors |
+| Power-down current, VDDA and VREF | at most 3 uA | 0.0093 uA | ff_hot | transistors |
+| Active current, analog, VREF, boundary cells and logic | at most 700 uA | 194 uA (53.1 analog, 140.9 logic) | tt | transistors and the flow's power analysis |
+| Sampler THD, 0.9 V peak, 484 kHz | at most -66 dBc | -98.7 dBc worst (ss_cold) | all four | schematic |
+| DNL after calibration, 20 mismatch seeds | within +-0.5 LSB | 0.35 LSB worst (tt) | all four | model |
+| INL after calibration, 20 mismatch seeds | within +-1 LSB | 0.24 LSB worst (ss_cold) | all four | model |
+| INL before calibration | reported | 0.38 LSB worst | all four | model |
+| SNDR after calibration, 0.9 V peak at 480.2 kHz, 4096 samples | at least 56 dB (stretch 59) | 60.9 dB worst (ss_hot); SFDR 79.6 dB, ENOB 9.83 | all four | model |
+| Model against transistor codes, eight DC inputs, same terms | within +-1 LSB | 1 LSB worst (0 at tt and ss_cold) | all four | model and transistors |
+| Model weights against the transistors' weights run | at most 0.1 LSB (own row) | 0.0075 LSB | all four | model and transistors |
+| Calibration with the offset at +-8.1 mV (3 x 2.7 mV): nearest null from a rail | at least 1 code (own row) | 7.3 codes | all four, 20 seeds | model |
+| Eight DC codes against their best line, own terms loaded | at most 1 LSB | 0.24 LSB | tt | transistors |
+| The same with mismatch, two seeds a corner | at most 1 LSB | 0.52 LSB worst (ff_hot, seed 1) | all four | transistors |
+| Codes at +-1.4 V, 1.0 V common mode | 1023 and 0 | 1023 and 0, no change of the next code | all four | transistors |
+| First calibration pair of bit 9 after +-0.88 V: null codes inside 0..63 | at least 4 codes from a rail (own row) | 23 codes | all four, two seeds | transistors |
+| r_9 after +0.88 V against r_9 after -0.88 V | at most 1 quarter LSB (own row) | 0 | all four, two seeds | transistors |
+| Comparator offset, sigma of 20 seeds | reported | 1.95 mV | tt | transistors |
+| Comparator offset, sigma of 20 seeds | at most 2.7 mV (own row) | 1.98 mV at ss_cold, 1.93 mV at ff_hot | ss_cold, ff_hot | transistors |
+| Comparator noise, input referred, estimate from .noise | at most 250 uV (own row) | 166 uV worst (ff_hot) | all four | schematic |
+| Sampling-charge residue | at most 0.25 LSB (own row) | 0.13 LSB worst (ff_hot) | all four | schematic |
+| String and driver settling in 28 ns | at most 0.1 LSB (own row) | 0.038 LSB worst (ss_cold) | all four | schematic |
+| Top-plate reset from 1.43 V and 0.31 V in one clock | at most 0.1 mV (own row) | 0.018 mV worst (ss_cold) | all four | schematic |
+| Drawn array, uncorrected weights (bits 5, 4, SUB) | at most 0.2 LSB (own row, no mismatch) | 0.047 LSB worst (ff_hot) | tt, ss_cold, ff_hot | extracted |
+| Drawn array, DRC and LVS | clean, match | clean, match; 4591 um2 | | layout |
+| Logic testbench around the model | 0 failures | 0 of 156 checks failed | | RTL and model in Icarus |
+| Reset test | 0 unknown outputs | 0 | | RTL in Icarus |
+| Routed sequencer, slow and fast corners, 5% derate | setup and hold slack at least 0, no violations | 0.42 ns setup, 0.11 ns hold, 0 violations; 1290 cells | | OpenROAD flow |
+| eta and full scale, from the convert bench's line | reported | 0.963 and 1.896 V at tt, 0.956 and 1.883 V at ff_hot | all four | transistors |
+
+signoff/pending is empty: no row is unmet and nothing of the specification is left unbuilt.
 
 Two records run outside CI, with their results in doc/records.rst: one full calibration of the
 whole converter on transistors (`make calibrate`), and the block benches at the crossings of the
@@ -101,22 +112,26 @@ install because CI makes no plots).
 
 ## Benches
 
-| Bench | What it runs | Run time at tt |
+| Bench | What it runs | Run time (median) |
 |---|---|---|
-| wake | whole converter: terms written, five conversions, pd for 1 us with the clock stopped, release | 185 s |
-| convert | weights run (1.06 us), then the whole converter on eight DC inputs with the terms that calibrate its netlist | 186 s |
-| overload | whole converter at 1.0 V common mode: +-0.1 V around inputs of +-1.4 V, then +-0.88 V | 235 s |
+| wake | whole converter: terms written, five conversions, pd for 1 us with the clock stopped, release | 215 s |
+| convert | weights run (1.06 us), then the whole converter on eight DC inputs with the terms that calibrate its netlist; at nominal runs also the model on the same inputs | 196 s |
+| overload | whole converter at 1.0 V common mode: +-0.1 V around inputs of +-1.4 V, then +-0.88 V | 191 s |
 | calnull | whole converter: +0.88 V, bit 9's first null pair, pd abort, -0.88 V, the pair again | 111 s |
-| thd | sampler, both arrays, drivers, strings and the parked preamp: 64 held samples | 144 s |
-| charge | sampler, arrays, drivers, strings and the real preamp: 11 inputs, each brought to balance | 60 s |
-| offset | preamp and latch on the arrays: binary search at 0.9 V and 1.0 V common mode, .noise | 24 s |
-| settle | strings, selectors, drivers and unit loads: 45 code steps | 96 s |
+| linearity | topnode, taps, offset and top_reset decks at the seed, then the model: calibration, ramps after and before it, calibrations at +-8.1 mV | 41 s a seed |
+| sndr | the same decks and the thd deck, then the model: calibration and 4096 samples of the sine | 161 s |
+| thd | sampler, both arrays, drivers, strings and the parked preamp: 64 held samples | 181 s |
+| charge | sampler, arrays, drivers, strings and the real preamp: 11 inputs, each brought to balance | 50 s |
+| offset | preamp and latch on the arrays: binary search at 0.9 V and 1.0 V common mode, .noise | 21 s |
+| settle | strings, selectors, drivers and unit loads: 45 code steps | 76 s |
 | top_reset | sampler, arrays and comparator: one clock of top-plate reset from both ends of the range | 1 s |
+| logic | the sequencer's testbench around the model, in Icarus | 6 s |
+| flow | the sequencer through the stock OpenROAD flow, then its power analysis | 264 s |
 | cdac (signoff/cdac.toml) | the extracted array alone: small-signal transfers of every bit | 1 s |
 
-The run times are wall times of single-threaded ngspice runs in that CI run, with up to eight
-runs sharing eight cores, so they vary by a minute or more from run to run. The whole CI run
-took 16.6 minutes.
+The run times are wall times of single-threaded ngspice runs in that CI run (the flow runs on
+three cores), with up to eight runs sharing eight cores, so they vary by a minute or more from
+run to run. The whole CI run took 31.1 minutes, of which the 80 linearity runs take about 7.
 
 The convert bench first runs the weights run on the same harness, core netlist, corner and seed.
 A d_source drives the analog controls in place of the sequencer and steps each bit against the
@@ -126,3 +141,10 @@ conversions. The calDAC has then corrected each code, so inl8_lsb fits the codes
 inl8_raw_lsb counts the terms back out to show the array before calibration. Both runs print
 every unit capacitance, and the bench fails if they differ. The wake and overload benches load
 the fixed terms 3, -2, 5 and -6 quarter LSB.
+
+The model (model/newt_core_model.sv) runs around the real sequencer in Icarus. The linearity,
+sndr and convert benches first simulate the blocks that it takes its parameters from (the
+top-plate node, the string taps, the comparator's threshold and noise, the reset's injection, and
+for sndr the sampler's distortion) through the corner's header and netlist, and then run it.
+doc/architecture.rst lists every parameter and its deck.
+
