@@ -59,28 +59,35 @@ option method=gear
 save v(comp) v(compb) i(vsupa) i(vsupp)
 
 * Threshold search at the conversion and calibration common modes
-* Each step runs one conversion at a fixed input and keeps the last of its 10 decisions. The
-* search spans +-250 mV, so that a gross offset is still measured, to 15 uV.
+* Each step runs one conversion at a fixed input and keeps the last of its 10 decisions, until
+* the interval is under 30 uV. A search that ends at an edge of +-30 mV runs again over
+* +-250 mV, so that a gross offset is still measured for the model.
 * Gear integration and a 0.5 ns step are needed for a clean decision. Trapezoidal
 * integration, or a 1 ns step at ff_hot, flips decisions at inputs of a few mV.
 let thresholds = vector(2)
 let results = vector(4)
 let index = 0
 foreach common 0.9 1.0
-  let low = -250m
-  let high = 250m
-  repeat 15
-    let middle = (low + high)/2
-    alter vinp dc = $common + middle/2
-    alter vinn dc = $common - middle/2
-    tran 0.5n 930n
-    let last = length(v(comp)) - 1
-    if v(comp)[last] gt v(compb)[last]
-      let high = middle
-    else
-      let low = middle
+  let span = 30m
+  let again = 1
+  while again
+    let low = -span
+    let high = span
+    while high - low gt 30u
+      let middle = (low + high)/2
+      alter vinp dc = $common + middle/2
+      alter vinn dc = $common - middle/2
+      tran 0.5n 930n
+      let last = length(v(comp)) - 1
+      if v(comp)[last] gt v(compb)[last]
+        let high = middle
+      else
+        let low = middle
+      end
+      destroy $curplot
     end
-    destroy $curplot
+    let again = (abs(low + high)/2 gt span - 1m) & (span lt 250m)
+    let span = 250m
   end
   let thresholds[index] = (low + high)/2
   let index = index + 1

@@ -111,11 +111,13 @@ module newt_model_run;
   real frequency = 0.0;  // GHz
   bit  sine_on = 1'b0;
 
-  always #2 if (sine_on) begin
+  always begin
+    wait (sine_on);
     vin_time  = $realtime;
     vin       = amplitude * $sin(2.0 * 3.14159265358979 * frequency * vin_time);
     vin_slope = amplitude * 2.0 * 3.14159265358979 * frequency
                 * $cos(2.0 * 3.14159265358979 * frequency * vin_time);
+    #2;
   end
 
   task automatic record(input int count, input string path);
