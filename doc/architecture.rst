@@ -348,7 +348,7 @@ corner's header and netlist (meas/model.py):
 The SAR decides at balance, where the preamp holds the same charge for every code, so the code
 edges are set by the charge sampled with the preamp parked and not by the preamp's input
 capacitance in hold. That is why the transfers are taken with the preamp parked. In the CI run
-of commit 167d1f3 at tt, the model's LSB is 1.8498 mV with the sampler gain of 0.9986 (it would be
+of commit 1628c58 at tt, the model's LSB is 1.8498 mV with the sampler gain of 0.9986 (it would be
 1.847 mV without it), against 1.8515 mV from the line through the transistor codes of the convert
 bench. Bit 9's transfer is 0.4460 in hold and 0.4727 parked there, a ratio of 0.9435, and g,
 that ratio times the sampler gain, is 0.942.
@@ -409,6 +409,6 @@ Changes from the plan
 - The linearity calibrations at plus and minus 3 sigma put the threshold at 8.1 mV, three times
   the 2.7 mV that the offset rows allow, because a bench run sees one seed and cannot take the
   spread of the others. The measured sigma is 1.95 to 1.99 mV.
-- The offset bench searches +-250 mV instead of +-30 mV, so that the model still gets a threshold
-  when a preamp is badly mismatched.
+- The offset bench searches again over +-250 mV when its +-30 mV search ends at an edge, so that
+  the model still gets a threshold from a badly mismatched preamp.
 

@@ -138,7 +138,7 @@ Host duties
 Performance
 -----------
 
-Every figure below comes from the clean-clone CI run of commit 167d1f3, whose `signoff run` on
+Every figure below comes from the clean-clone CI run of commit 1628c58, whose `signoff run` on
 signoff/newt.toml ended SIGNOFF PASS. "Transistors" means the whole converter or its blocks in
 ngspice, every analog block on its transistor schematic with both arrays extracted from the drawn
 layout. "Model" means the real-number model around the real sequencer, with every parameter
@@ -177,18 +177,18 @@ capacitors high at the slow and low at the fast corners.
      - schematic (thd)
    * - DNL after calibration, 20 mismatch seeds
      - within +-0.5 LSB
-     - 0.35 LSB
-     - worst, tt seed 9
+     - 0.40 LSB
+     - worst, ss_hot seed 9
      - model (linearity)
    * - INL after calibration, 20 mismatch seeds
      - within +-1 LSB
-     - 0.24 LSB
-     - worst, ss_cold seed 13
+     - 0.27 LSB
+     - worst, tt seed 6
      - model (linearity)
    * - INL before calibration, reported
      - none
-     - 0.38 LSB
-     - worst, tt and ff_hot
+     - 0.31 LSB
+     - worst, tt, ss_cold and ff_hot
      - model (linearity)
    * - SNDR after calibration, 0.9 V-peak sine at 480.2 kHz
      - at least 56 dB (stretch 59)
@@ -197,7 +197,7 @@ capacitors high at the slow and low at the fast corners.
      - model (sndr)
    * - Comparator offset before calibration, reported
      - none
-     - 1.95 mV sigma
+     - 1.96 mV sigma
      - tt, 20 seeds
      - transistors (offset)
    * - Eight DC inputs, same terms, model against transistor codes
@@ -242,10 +242,10 @@ calibration noise on:
 =========  =========  =========  =========  ====================
 Corner     SNDR (dB)  SFDR (dB)  ENOB       Full scale (model)
 =========  =========  =========  =========  ====================
-tt         61.0       82.8       9.85       1.894 V
-ss_cold    61.2       82.0       9.87       1.904 V
-ss_hot     60.9       79.6       9.83       1.904 V
-ff_hot     61.0       82.1       9.84       1.882 V
+tt         61.0       82.7       9.85       1.894 V
+ss_cold    61.2       82.2       9.87       1.904 V
+ss_hot     60.9       79.8       9.83       1.904 V
+ff_hot     61.0       82.3       9.84       1.882 V
 =========  =========  =========  =========  ====================
 
 The comparator noise in these runs (85 to 166 uV rms) is an estimate from .noise of the preamp,
@@ -254,16 +254,16 @@ because ngspice's devices are silent in a transient. DNL and INL are the worst o
 =========  ================  ================  ==================
 Corner     DNL after (LSB)   INL after (LSB)   INL before (LSB)
 =========  ================  ================  ==================
-tt         0.35              0.24              0.38
-ss_cold    0.30              0.24              0.30
-ss_hot     0.25              0.20              0.31
-ff_hot     0.25              0.19              0.38
+tt         0.30              0.27              0.31
+ss_cold    0.30              0.20              0.31
+ss_hot     0.40              0.26              0.30
+ff_hot     0.35              0.22              0.31
 =========  ================  ================  ==================
 
 The kit's MIM mismatch (0.16 percent for one 3 x 3 um unit) leaves the array within 0.4 LSB of
-INL even before calibration. Calibration acts mostly at bit 9's carry at mid-scale. In the plot
-below (tt, seed 1) it takes the DNL there from -0.5 LSB to +0.25 LSB, one quarter-LSB step of the
-terms.
+INL even before calibration. Calibration acts mostly at bit 9's carry at mid-scale, where the
+worst DNL after calibration sits in 34 of the 80 seeds. In the plot below (tt, seed 1) it takes
+the DNL there from -0.5 LSB to +0.25 LSB, one quarter-LSB step of the terms.
 
 Full scale and gain error
 -------------------------

@@ -46,7 +46,7 @@ First review of the plan
        parked as at the sampling edge, wire loads, extracted array), divided by the sampler's
        own gain, and the convert bench compares it with the transistors.
      - model_agreement row at every corner: 1 LSB worst, 0 at tt and ss_cold; model_weights
-       row: 0.0075 LSB worst (CI run of 167d1f3).
+       row: 0.0075 LSB worst (CI run of 1628c58).
    * - R4
      - major
      - rst_n started a 40 us calibration before every bench.
@@ -84,14 +84,14 @@ First review of the plan
        2 dB better than its row.
      - LSB = 2 VREF eta / 1040 everywhere; gain error reported, not trimmed.
      - convert bench prints eta, lsb_mv and full_scale_v; thd row; sndr row, 60.9 dB worst with
-       the sampler's HD2 and HD3 from the thd deck (CI run of 167d1f3).
+       the sampler's HD2 and HD3 from the thd deck (CI run of 1628c58).
    * - R9
      - minor
      - Whole-converter runs at a 15-minute ceiling would take 40 to 75 minutes of CI.
      - Per-run targets: 5 minutes at tt for a whole-converter run.
-     - The run time of every bench is in the README. A whole-converter run takes 106 to 254 s in
-       CI, a linearity run 36 to 51 s (over the 30 s target), and the planted model fault aims at
-       the sndr row (four runs). The whole CI run of 167d1f3 took 31.1 minutes.
+     - The run time of every bench is in the README. A whole-converter run takes 89 to 228 s in
+       CI, a linearity run 34 to 65 s (over the 30 s target), and the planted model fault aims at
+       the sndr row (four runs). The whole CI run of 1628c58 took 29.1 minutes.
 
 Second review of the plan
 -------------------------
@@ -121,9 +121,9 @@ Second review of the plan
        calibrated, because each null sits at 1 LSB plus capacitor error plus offset.
      - Each linearity run repeats its seed's calibration with the comparator threshold at +8.1 mV
        and -8.1 mV (three times the 2.7 mV sigma that the offset rows allow) and the seed's reset
-       injection. The measured sigma is 1.93 to 1.98 mV.
+       injection. The measured sigma is 1.95 to 1.99 mV.
      - calibration_offset_range row (model, 20 seeds, every corner): the nearest null stays
-       7.3 codes or more from a rail (CI run of 167d1f3).
+       7.3 codes or more from a rail (CI run of 1628c58).
    * - S3
      - major
      - With the reset PMOS n-wells on VREF, top plates at up to 1.48 V, or an input beyond full
@@ -328,10 +328,13 @@ the direct bottom-plate drive sound. Its findings, as checked against the model 
      - The sign-dependent charge at the sampling edge (up to the 0.25 LSB budget) is a step at
        mid-scale that the model, which takes the sampler's gain from +-0.2 V only, cannot show.
        It would add to the model's DNL at the mid-scale carry.
-     - Not taken into the model. The charge bench measures it on transistors at every corner
-       (0.13 LSB worst at ff_hot), and the worst model DNL over 80 seeds (0.35 LSB) plus that
-       residue stays under 0.5 LSB (CI run of 167d1f3). Taking it into every linearity run would
-       cost one charge deck (50 s) per seed.
+     - Open risk, not taken into the model. The charge bench measures the residue on transistors
+       at every corner, 0.13 LSB worst at ff_hot. That figure also holds the uncalibrated weight
+       errors of the codes at which the bench balances (it rose from 0.034 to 0.11 LSB when the
+       extracted array came in), so it bounds the charge rather than measuring a step. The worst
+       model DNL over 80 seeds is 0.40 LSB, at bit 9's carry at ss_hot, and the whole residue
+       added there would reach 0.53 LSB (CI run of 1628c58). Taking the charge deck into every
+       linearity run would cost about 40 s per seed.
      - sampling_charge row; convert bench at +-0.1 V (model_error_lsb).
    * - M2
      - major
@@ -350,7 +353,7 @@ the direct bottom-plate drive sound. Its findings, as checked against the model 
      - Fixed: the convert bench also computes the weights run's figures (weights of bits 9 to 4,
        SUB and CAL, the calDAC step and the terms) from the model's equations and compares them
        with the transistors' weights run. They agree within 0.0075 LSB at every corner (CI run
-       of 167d1f3).
+       of 1628c58).
      - model_weights row (own, every corner).
    * - M4
      - major

@@ -20,7 +20,7 @@ reference, a 10 uA bias current and a 16 MHz clock from the host.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 167d1f3, whose
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 1628c58, whose
 `signoff run` ended SIGNOFF PASS on both signoff/cdac.toml and signoff/newt.toml, with all four
 planted faults caught (three in newt.toml, the layout fault in cdac.toml). "Transistors" are
 ngspice simulations of the whole converter or its blocks with every analog block on its
@@ -35,10 +35,10 @@ the same run. doc/datasheet.rst has the full tables and the curves.
 | Power-down current, VDDA and VREF | at most 3 uA | 0.0093 uA | ff_hot | transistors |
 | Active current, analog, VREF, boundary cells and logic | at most 700 uA | 194 uA (53.1 analog, 140.9 logic) | tt | transistors and the flow's power analysis |
 | Sampler THD, 0.9 V peak, 484 kHz | at most -66 dBc | -98.7 dBc worst (ss_cold) | all four | schematic |
-| DNL after calibration, 20 mismatch seeds | within +-0.5 LSB | 0.35 LSB worst (tt) | all four | model |
-| INL after calibration, 20 mismatch seeds | within +-1 LSB | 0.24 LSB worst (ss_cold) | all four | model |
-| INL before calibration | reported | 0.38 LSB worst | all four | model |
-| SNDR after calibration, 0.9 V peak at 480.2 kHz, 4096 samples | at least 56 dB (stretch 59) | 60.9 dB worst (ss_hot); SFDR 79.6 dB, ENOB 9.83 | all four | model |
+| DNL after calibration, 20 mismatch seeds | within +-0.5 LSB | 0.40 LSB worst (ss_hot, seed 9) | all four | model |
+| INL after calibration, 20 mismatch seeds | within +-1 LSB | 0.27 LSB worst (tt, seed 6) | all four | model |
+| INL before calibration | reported | 0.31 LSB worst | all four | model |
+| SNDR after calibration, 0.9 V peak at 480.2 kHz, 4096 samples | at least 56 dB (stretch 59) | 60.9 dB worst (ss_hot); SFDR 79.8 dB, ENOB 9.83 | all four | model |
 | Model against transistor codes, eight DC inputs, same terms | within +-1 LSB | 1 LSB worst (0 at tt and ss_cold) | all four | model and transistors |
 | Model weights against the transistors' weights run | at most 0.1 LSB (own row) | 0.0075 LSB | all four | model and transistors |
 | Calibration with the offset at +-8.1 mV (3 x 2.7 mV): nearest null from a rail | at least 1 code (own row) | 7.3 codes | all four, 20 seeds | model |
@@ -47,8 +47,8 @@ the same run. doc/datasheet.rst has the full tables and the curves.
 | Codes at +-1.4 V, 1.0 V common mode | 1023 and 0 | 1023 and 0, no change of the next code | all four | transistors |
 | First calibration pair of bit 9 after +-0.88 V: null codes inside 0..63 | at least 4 codes from a rail (own row) | 23 codes | all four, two seeds | transistors |
 | r_9 after +0.88 V against r_9 after -0.88 V | at most 1 quarter LSB (own row) | 0 | all four, two seeds | transistors |
-| Comparator offset, sigma of 20 seeds | reported | 1.95 mV | tt | transistors |
-| Comparator offset, sigma of 20 seeds | at most 2.7 mV (own row) | 1.98 mV at ss_cold, 1.93 mV at ff_hot | ss_cold, ff_hot | transistors |
+| Comparator offset, sigma of 20 seeds | reported | 1.96 mV | tt | transistors |
+| Comparator offset, sigma of 20 seeds | at most 2.7 mV (own row) | 1.99 mV at ss_cold, 1.95 mV at ff_hot | ss_cold, ff_hot | transistors |
 | Comparator noise, input referred, estimate from .noise | at most 250 uV (own row) | 166 uV worst (ff_hot) | all four | schematic |
 | Sampling-charge residue | at most 0.25 LSB (own row) | 0.13 LSB worst (ff_hot) | all four | schematic |
 | String and driver settling in 28 ns | at most 0.1 LSB (own row) | 0.038 LSB worst (ss_cold) | all four | schematic |
@@ -115,23 +115,23 @@ install because CI makes no plots).
 | Bench | What it runs | Run time (median) |
 |---|---|---|
 | wake | whole converter: terms written, five conversions, pd for 1 us with the clock stopped, release | 215 s |
-| convert | weights run (1.06 us), then the whole converter on eight DC inputs with the terms that calibrate its netlist; at nominal runs also the model on the same inputs | 196 s |
-| overload | whole converter at 1.0 V common mode: +-0.1 V around inputs of +-1.4 V, then +-0.88 V | 191 s |
-| calnull | whole converter: +0.88 V, bit 9's first null pair, pd abort, -0.88 V, the pair again | 111 s |
-| linearity | topnode, taps, offset and top_reset decks at the seed, then the model: calibration, ramps after and before it, calibrations at +-8.1 mV | 41 s a seed |
-| sndr | the same decks and the thd deck, then the model: calibration and 4096 samples of the sine | 161 s |
-| thd | sampler, both arrays, drivers, strings and the parked preamp: 64 held samples | 181 s |
-| charge | sampler, arrays, drivers, strings and the real preamp: 11 inputs, each brought to balance | 50 s |
-| offset | preamp and latch on the arrays: binary search at 0.9 V and 1.0 V common mode, .noise | 21 s |
-| settle | strings, selectors, drivers and unit loads: 45 code steps | 76 s |
+| convert | weights run (1.06 us), then the whole converter on eight DC inputs with the terms that calibrate its netlist; at nominal runs also the model on the same inputs | 176 s |
+| overload | whole converter at 1.0 V common mode: +-0.1 V around inputs of +-1.4 V, then +-0.88 V | 171 s |
+| calnull | whole converter: +0.88 V, bit 9's first null pair, pd abort, -0.88 V, the pair again | 106 s |
+| linearity | topnode, taps, offset and top_reset decks at the seed, then the model: calibration, ramps after and before it, calibrations at +-8.1 mV | 42 s a seed |
+| sndr | the same decks and the thd deck, then the model: calibration and 4096 samples of the sine | 185 s |
+| thd | sampler, both arrays, drivers, strings and the parked preamp: 64 held samples | 161 s |
+| charge | sampler, arrays, drivers, strings and the real preamp: 11 inputs, each brought to balance | 41 s |
+| offset | preamp and latch on the arrays: binary search at 0.9 V and 1.0 V common mode, .noise | 16 s |
+| settle | strings, selectors, drivers and unit loads: 45 code steps | 67 s |
 | top_reset | sampler, arrays and comparator: one clock of top-plate reset from both ends of the range | 1 s |
 | logic | the sequencer's testbench around the model, in Icarus | 6 s |
-| flow | the sequencer through the stock OpenROAD flow, then its power analysis | 264 s |
+| flow | the sequencer through the stock OpenROAD flow, then its power analysis | 247 s |
 | cdac (signoff/cdac.toml) | the extracted array alone: small-signal transfers of every bit | 1 s |
 
 The run times are wall times of single-threaded ngspice runs in that CI run (the flow runs on
 three cores), with up to eight runs sharing eight cores, so they vary by a minute or more from
-run to run. The whole CI run took 31.1 minutes, of which the 80 linearity runs take about 7.
+run to run. The whole CI run took 29.1 minutes, of which the 80 linearity runs take about 7.
 
 The convert bench first runs the weights run on the same harness, core netlist, corner and seed.
 A d_source drives the analog controls in place of the sequencer and steps each bit against the
