@@ -187,10 +187,7 @@ def convert_run(folder, header, netlist, root, inputs, common, terms, units=None
 
 def model_convert(folder, root, header, netlist, vref, inputs, terms):
     """The model's codes of the same inputs with the same terms, from block runs at this corner."""
-    blocks = {name: model.run_block(folder, root, name, header, netlist)[0]
-              for name in ("topnode", "taps", "offset", "reset")}
-    params = model.parameters(blocks["topnode"], blocks["taps"], blocks["offset"], blocks["reset"],
-                              model.NO_DISTORTION, vref, model.corner_temp(), 1, noise_on=False)
+    params = model.block_parameters(folder, root, header, netlist, vref, 1, noise_on=False)
     path = os.path.join(folder, "model_inputs.txt")
     with open(path, "w", encoding="utf-8") as handle:
         handle.write("".join(f"{value:.9e}\n" for value in inputs))

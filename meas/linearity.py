@@ -62,11 +62,8 @@ def main():
     folder, header, netlist, vref = hostvec.bench_environment("linearity")
     root = os.getcwd()
     try:
-        blocks = {name: model.run_block(folder, root, name, header, netlist)[0]
-                  for name in ("topnode", "taps", "offset", "reset")}
-        params = model.parameters(blocks["topnode"], blocks["taps"], blocks["offset"],
-                                  blocks["reset"], model.NO_DISTORTION, vref, model.corner_temp(),
-                                  model.noise_seed(header))
+        params = model.block_parameters(folder, root, header, netlist, vref,
+                                        model.noise_seed(header))
         lsb, low, high = ramp_range(params)
         codes_path = os.path.join(folder, "ramp.txt")
         raw_path = os.path.join(folder, "ramp_raw.txt")

@@ -4,7 +4,7 @@ import os
 import re
 import subprocess
 
-from meas import hostvec, weights
+from meas import hostvec, thd, weights
 
 MODEL_RUN = os.path.join("build", "model", "newt_model_run.vvp")
 
@@ -21,6 +21,10 @@ SOURCES = [f"{side}{bit}" for side in "pn" for bit in BITS] + ["psub", "pcal", "
 
 # The thd bench's distortion belongs to a 484 kHz sine. A DC ramp sees none of it.
 NO_DISTORTION = {"hd2_dbc": -300.0, "hd3_dbc": -300.0, "amplitude_v": 0.9}
+
+# held samples of the thd deck and the sine's cycles in them
+THD_SAMPLES = 64
+THD_CYCLES = 31
 
 
 def block_deck(root, name, header, netlist):
@@ -111,6 +115,21 @@ def parameters(topnode, taps, offset, reset, distortion, vref, temp, seed, noise
         "noise_on": 1 if noise_on else 0,
     }
     return result
+
+
+def block_parameters(folder, root, header, netlist, vref, seed, distortion=NO_DISTORTION,
+                     noise_on=True):
+    """Run the block decks that the model needs at this corner and seed; returns its parameters.
+
+    distortion None runs the thd deck too and takes the sampler's harmonics from its held samples.
+    """
+    names = ["topnode", "taps", "offset", "reset"] + (["thd"] if distortion is None else [])
+    blocks = {name: run_block(folder, root, name, header, netlist) for name in names}
+    if distortion is None:
+        held = os.path.join(blocks["thd"][1], "held.txt")
+        distortion = thd.distortion(thd.read_samples(held, THD_SAMPLES), THD_CYCLES)
+    return parameters(blocks["topnode"][0], blocks["taps"][0], blocks["offset"][0],
+                      blocks["reset"][0], distortion, vref, corner_temp(), seed, noise_on)
 
 
 def v_dac(params, dac, sub, cal):

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from meas import hostvec, model, thd
+from meas import hostvec, model
 
 COUNT = 4096
 CYCLES = 1967             # 480.2 kHz at 1 MS/s, odd, so every sample falls on its own phase
@@ -55,13 +55,8 @@ def main():
     folder, header, netlist, vref = hostvec.bench_environment("sndr")
     root = os.getcwd()
     try:
-        blocks = {name: model.run_block(folder, root, name, header, netlist)[0]
-                  for name in ("topnode", "taps", "offset", "reset", "thd")}
-        thd_work = os.path.join(folder, "thd")
-        distortion = thd.distortion(thd.read_samples(os.path.join(thd_work, "held.txt"), 64), 31)
-        params = model.parameters(blocks["topnode"], blocks["taps"], blocks["offset"],
-                                  blocks["reset"], distortion, vref, model.corner_temp(),
-                                  model.noise_seed(header))
+        params = model.block_parameters(folder, root, header, netlist, vref,
+                                        model.noise_seed(header), distortion=None)
         codes_path = os.path.join(folder, "sine.txt")
         printed = model.run(folder, root, params, "sndr", amplitude=f"{AMPLITUDE:.6f}",
                             frequency=f"{CYCLES / COUNT * SAMPLE_RATE:.6f}", count=COUNT,
@@ -84,7 +79,7 @@ def main():
     terms = " ".join(str(int(printed[f"calibration_term{bit}"])) for bit in range(6, 10))
     print(f"# terms {terms}")
     for name in ("hd2_dbc", "hd3_dbc"):
-        print(f"sampler_{name} = {distortion[name]:.2f}")
+        print(f"sampler_{name} = {params[name]:.2f}")
     print(f"threshold_mv = {params['threshold'] * 1e3:.4f}")
     print(f"comparator_noise_uv = {params['comparator_noise'] * 1e6:.1f}")
     print(f"tau_ns = {params['tau_ns']:.4f}")

@@ -4,7 +4,6 @@
 module newt_model_run;
 
   localparam real PERIOD = 62.5;
-  localparam int  CAL_CLOCKS = 643;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
