@@ -7,7 +7,8 @@ RTL      := rtl/newt_seq.sv rtl/newt_cal.sv rtl/newt_terms.sv rtl/newt_correct.s
 MODEL    := model/newt_model_run.sv model/newt_core_model.sv
 BENCHES  := wake convert overload calnull thd charge offset settle top_reset linearity sndr
 
-.PHONY: all deps rtl model benches gds layout-picture test lint logic reset unit signoff crossings calibrate $(BENCHES) clean
+.PHONY: all deps rtl model benches gds layout-picture test lint logic reset unit signoff crossings calibrate \
+        linearity-yield mim-margin $(BENCHES) clean
 
 all: deps rtl model benches gds
 
@@ -90,6 +91,21 @@ signoff: all
 # One full calibration on transistors at tt, mismatch seeds 1 and 2 (outside CI)
 calibrate: all
 	signoff sim records/calibrate.toml calibrate --corner tt --samples 2
+
+# Linearity over 200 mismatch seeds at tt and ss_hot (outside CI). --seed 1 draws seeds 10001 to
+# 10200, which CI never uses; the histogram needs matplotlib.
+RECORD_JOBS ?= 6
+
+linearity-yield: all
+	signoff sim $(CONFIG) linearity --corner tt,ss_hot --samples 200 --seed 1 -j $(RECORD_JOBS) \
+	  --out build/records/yield > build/records-yield.log 2>&1 || true
+	$(PYTHON) -m meas.linearity_record build/records/yield/spec/linearity --png doc/newt_mid_edge.png
+
+# The same at tt with the MIM matching of the kit's reference cap_mim_m3_1 model (outside CI)
+mim-margin: all
+	signoff sim $(CONFIG) linearity --corner tt --samples 20 --at sw_mm_cmim=0.028 -j $(RECORD_JOBS) \
+	  --out build/records/mim > build/records-mim.log 2>&1 || true
+	$(PYTHON) -m meas.linearity_record build/records/mim/spec/linearity
 
 # Block benches at the crossings of supply, temperature, transistors and passives (outside CI)
 crossings: all

@@ -1,5 +1,6 @@
 """Weights run: each array weight as the SAR sees it, from steps at balance through the whole-converter harness."""
 
+import math
 import os
 import re
 import sys
@@ -273,14 +274,17 @@ def weights(steps, vref):
 
 
 def terms(balance, step):
-    """Terms of bits 6 to 9 in quarter LSB, by the calibration engine's recursion, rounded at the end.
+    """Terms of bits 6 to 9 in quarter LSB, by the calibration engine's recursion on rounded differences.
 
-    balance: W_k - R_k in LSB; step: the calDAC step in LSB.
+    balance: W_k - R_k in LSB; step: the calDAC step in LSB. Each d_k = r_k - 4 is rounded half up
+    on its own, as rtl/newt_cal.sv does, and the recursion adds the rounded values, so the carry of
+    each bit holds only its own rounding.
     """
-    exact = {}
+    rounded = []
     for bit in range(6, 10):
-        exact[bit] = balance[bit] / step - 4 + sum(exact[lower] for lower in range(6, bit))
-    rounded = tuple(int(round(exact[bit])) for bit in range(6, 10))
+        difference = balance[bit] / step - 4
+        rounded.append(math.floor(difference + 0.5) + sum(rounded))
+    rounded = tuple(rounded)
     if not all(-128 <= value <= 127 for value in rounded):
         raise ValueError(f"terms {rounded} do not fit in 8 bits")
     return rounded

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from meas.weights import (CAL_FROM, CAL_TO, CONTROLS, UNITS, array_units, array_wiring, compare_capacitances,
@@ -60,10 +61,42 @@ def test_lower_error_carries_into_upper_terms():
 
 def test_caldac_step_sets_the_scale():
     # A calDAC unit 10 percent heavy: a 1 LSB balance reads 64/16/1.1 = 3.64 steps, bit 8 one LSB
-    # heavy reads 7.27 and bit 9 against it 0, so e = -0.36, -0.73, 2.18 and -2.91.
+    # heavy reads 7.27 and bit 9 against it 0, so d = -0.36, -0.36, 3.27 and -4, rounded 0, 0, 3
+    # and -4, and e_9 = -4 + 3 = -1.
     result = weights(steps_of(ideal(cal=0.1, bit8=1 / 16)), VREF)
     assert result["step"] == pytest.approx(1040 * 1.1 / (65.1 + 1 / 16) / 64)
-    assert result["terms"] == (0, -1, 2, -3)
+    assert result["terms"] == (0, 0, 3, -1)
+
+
+def balance_of(differences, step=0.25):
+    return {bit: (difference + 4) * step for bit, difference in zip(range(6, 10), differences)}
+
+
+def test_rounding_tail_of_the_worked_case():
+    # Scratch sums 72, 64, 56, 47 are d = 8, 0, -8, -17 sixteenths of a quarter LSB. Rounding each
+    # exact term alone gave 1, 1, 1, 0 and a 511/512 carry 0.48 LSB off; rounded differences keep
+    # it within 1/16 LSB.
+    differences = [8 / 16, 0, -8 / 16, -17 / 16]
+    result = terms(balance_of(differences), 0.25)
+    assert result == (1, 1, 2, 3)
+    carry = result[3] - sum(result[:3])
+    assert abs(carry - differences[3]) * 0.25 <= 1 / 16
+
+
+def test_half_rounds_up_as_the_engine_does():
+    assert terms(balance_of([0.5, 0, 0, 0]), 0.25) == (1, 1, 2, 4)
+    assert terms(balance_of([-0.5, 0, 0, 0]), 0.25) == (0, 0, 0, 0)
+    assert terms(balance_of([-1.5, 0, 0, 0]), 0.25) == (-1, -1, -2, -4)
+
+
+def test_every_carry_holds_its_own_rounding_only():
+    generator = np.random.default_rng(5)
+    for _ in range(2000):
+        differences = generator.uniform(-6, 6, 4)
+        result = terms(balance_of(differences), 0.25)
+        for index in range(4):
+            carry = result[index] - sum(result[:index])
+            assert abs(carry - differences[index]) <= 0.5 + 1e-12
 
 
 def test_parasitic_moves_eta_not_weights():
