@@ -3,7 +3,7 @@
 PYTHON   ?= python3
 CORNER   ?= tt
 CONFIG   := signoff/newt.toml
-RTL      := rtl/newt_seq.sv rtl/newt_cal.sv rtl/newt_terms.sv rtl/newt_correct.sv
+RTL      := rtl/newt_seq.sv rtl/newt_cal.sv rtl/newt_terms.sv rtl/newt_correct.sv rtl/newt_clock_gate.sv
 MODEL    := model/newt_model_run.sv model/newt_core_model.sv
 BENCHES  := wake convert overload calnull thd charge offset settle top_reset linearity sndr
 

@@ -3,7 +3,8 @@
 // reset the top plates to VREF in one array state, switch to the other state and search the calDAC
 // code that balances the comparator, so r_k = (c_AB - c_BA) / 2 cancels offset and reset injection.
 // Eight rounds of one AB/BA pair per bit (bit 9 first) are summed in scratch registers, and the four
-// terms are computed from the sums and committed in one edge at the end.
+// terms are computed from the sums and committed in one edge at the end. The engine has its own
+// clock gate and sees no clock while it is idle.
 module newt_cal (
   input  logic              clk,
   input  logic              rst_n,
@@ -16,14 +17,14 @@ module newt_cal (
   output logic [9:0]        array,
   output logic [5:0]        cal,
   output logic              commit,
+  output logic              finishing,
   output logic signed [7:0] term [4],
   output logic              abort,
   output logic              saturate
 );
 
-  // Schedule, in clocks after the falling edge that samples the rising cal_start (edge 0, which
-  // already loads the first reset). Registers move on falling edges, the latch decides in the high
-  // half, and each direction takes 10 clocks:
+  // Schedule, in clocks after the falling edge that samples the rising cal_start (edge 0). Registers
+  // move on falling edges, the latch decides in the high half, and each direction takes 10 clocks:
   //
   //   clock in direction  rst_top  array       cal[5:0]              latch
   //   0, 1                high     from state  32                    off
@@ -39,13 +40,19 @@ module newt_cal (
   //
   //   state A: bit k high, bits below k low, SUB 0
   //   state B: bit k low, bits 4 to k-1 high, SUB 15
+  //
+  // The engine's clock is enabled from busy, so its first edge is edge 1. Edge 0 sets busy and
+  // rst_top, which run on the free clock, and the engine waits in the state of clock 0 (bit 9's
+  // state A, calDAC at 32) whenever it is idle.
   localparam logic [3:0] PHASE_RELEASE = 4'd2;
   localparam logic [3:0] PHASE_FIRST   = 4'd3;
   localparam logic [3:0] PHASE_LAST    = 4'd8;
   localparam logic [3:0] PHASE_NULL    = 4'd9;
   localparam logic [5:0] CAL_MID       = 6'd32;
+  localparam logic [9:0] STATE_FIRST   = 10'd512;
   localparam logic [1:0] WAIT_LAST     = 2'd2;
 
+  logic       running;
   logic [3:0] phase;
   logic       direction;
   logic [1:0] slot;
@@ -61,10 +68,10 @@ module newt_cal (
   logic [1:0] slot_next, index;
   logic       last;
 
-  assign state_a   = 10'd512 >> slot;
+  assign state_a   = STATE_FIRST >> slot;
   assign state_b   = state_a - 10'd1;
   assign slot_next = direction ? slot + 2'd1 : slot;
-  assign next_a    = 10'd512 >> slot_next;
+  assign next_a    = STATE_FIRST >> slot_next;
   assign next_b    = next_a - 10'd1;
   assign last      = (round == 3'd7) && (slot == 2'd3) && direction;
   assign index     = ~slot;
@@ -75,9 +82,11 @@ module newt_cal (
   assign trial    = 6'b100000 >> (phase - PHASE_FIRST);
   assign cal_next = (cal & ~trial) | (comp ? 6'b0 : trial) | (trial >> 1);
 
-  // terms from the sums, in sixteenths of a quarter LSB: e_k = r_k - 4 + e_6 + ... + e_(k-1)
-  logic signed [14:0] exact [4];
-  logic signed [14:0] rounded [4];
+  // Terms from the sums. Each d_k = sum - 64 (sixteenths of a quarter LSB) is rounded half up to a
+  // quarter LSB on its own, and the recursion e_k = round(d_k) + e_6 + ... + e_(k-1) runs on the
+  // rounded values. Every carry of bits 6 to 9 then holds at most 1/8 LSB of rounding.
+  logic signed [14:0] difference [4];
+  logic signed [14:0] total [4];
   logic signed [14:0] below;
   logic [3:0]         fits;
   logic               overflow;
@@ -85,16 +94,15 @@ module newt_cal (
   always_comb begin
     below = '0;
     for (int k = 0; k < 4; k++) begin
-      exact[k] = 15'(sum[k]) - 15'sd64 + below;
-      below    = below + exact[k];
+      difference[k] = (15'(sum[k]) - 15'sd64 + 15'sd8) >>> 4;
+      total[k]      = difference[k] + below;
+      below         = below + total[k];
     end
   end
 
-  // rounded once, half up
-  for (genvar k = 0; k < 4; k++) begin : rounding
-    assign rounded[k] = (exact[k] + 15'sd8) >>> 4;
-    assign fits[k]    = rounded[k] <= 15'sd127 && rounded[k] >= -15'sd128;
-    assign term[k]    = rounded[k][7:0];
+  for (genvar k = 0; k < 4; k++) begin : terms
+    assign fits[k] = total[k] <= 15'sd127 && total[k] >= -15'sd128;
+    assign term[k] = total[k][7:0];
   end
 
   assign overflow = ~&fits;
@@ -102,55 +110,71 @@ module newt_cal (
   // End of a calibration. A null on code 0 or 63 stops it at once and a term beyond 8 bits stops it
   // at edge 643, both with nothing committed and saturate set. pd stops it at any clock, and pd seen
   // at edge 643 still wins over the commit.
-  logic null_done, rail, done;
+  logic null_done, rail, done, stop;
 
-  assign null_done = busy && !waiting && phase == PHASE_NULL;
+  assign null_done = running && !waiting && phase == PHASE_NULL;
   assign rail      = null_done && (cal == 6'd0 || cal == 6'd63);
-  assign done      = busy && waiting && wait_count == WAIT_LAST;
+  assign done      = running && waiting && wait_count == WAIT_LAST;
   assign abort     = busy && pd_seen;
+  assign stop      = abort || rail || done;
   assign commit    = done && !pd_seen && !overflow;
   assign saturate  = !pd_seen && (rail || (done && overflow));
+  assign finishing = waiting;
 
-  always_ff @(negedge clk or negedge rst_n) begin
+  // busy and rst_top, on the free-running clock
+  always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      busy       <= 1'b0;
+      busy    <= 1'b0;
+      rst_top <= 1'b0;
+    end else if (start) begin
+      busy    <= 1'b1;
+      rst_top <= 1'b1;
+    end else if (stop) begin
+      busy    <= 1'b0;
+      rst_top <= 1'b0;
+    end else if (running && !waiting) begin
+      if (phase == PHASE_RELEASE - 4'd1) rst_top <= 1'b0;
+      if (phase == PHASE_NULL && !last)  rst_top <= 1'b1;
+    end
+
+  // The engine's clock also runs in reset, so that a two-state simulator clears these registers
+  // even when rst_n makes no edge.
+  logic engine_clock;
+
+  newt_clock_gate gate (.clk, .enable(busy || !rst_n), .gated(engine_clock));
+
+  always_ff @(negedge engine_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      running    <= 1'b0;
       phase      <= '0;
       direction  <= 1'b0;
       slot       <= '0;
       round      <= '0;
       waiting    <= 1'b0;
       wait_count <= '0;
-      rst_top    <= 1'b0;
       latch_en   <= 1'b0;
-      array      <= '0;
+      array      <= STATE_FIRST;
       cal        <= CAL_MID;
       for (int k = 0; k < 4; k++) sum[k] <= '0;
-    end else if (start) begin
-      busy       <= 1'b1;
-      phase      <= '0;
-      direction  <= 1'b0;
-      slot       <= '0;
-      round      <= '0;
-      waiting    <= 1'b0;
-      rst_top    <= 1'b1;
-      latch_en   <= 1'b0;
-      array      <= 10'd512;
-      cal        <= CAL_MID;
-      for (int k = 0; k < 4; k++) sum[k] <= '0;
-    end else if (abort || rail || done) begin
-      busy     <= 1'b0;
+    end else if (stop) begin
+      running  <= 1'b0;
       waiting  <= 1'b0;
-      rst_top  <= 1'b0;
       latch_en <= 1'b0;
-      array    <= '0;
+      array    <= STATE_FIRST;
       cal      <= CAL_MID;
+    end else if (!running) begin
+      // edge 1: the first reset carries on in bit 9's state A
+      running   <= 1'b1;
+      phase     <= PHASE_RELEASE - 4'd1;
+      direction <= 1'b0;
+      slot      <= '0;
+      round     <= '0;
+      for (int k = 0; k < 4; k++) sum[k] <= '0;
     end else if (waiting) begin
       wait_count <= wait_count + 2'd1;
-    end else if (busy) begin
+    end else begin
       // each clock loads the datapath of the next one
       phase <= phase + 4'd1;
-
-      if (phase == PHASE_RELEASE - 4'd1) rst_top <= 1'b0;
 
       if (phase == PHASE_FIRST - 4'd1) begin
         array    <= direction ? state_a : state_b;
@@ -174,8 +198,7 @@ module newt_cal (
           wait_count <= '0;
           array      <= '0;
         end else begin
-          rst_top <= 1'b1;
-          array   <= direction ? next_a : next_b;
+          array <= direction ? next_a : next_b;
         end
       end
     end

@@ -5,7 +5,8 @@
 // cal_start drops the conversion under way and hands the same array, calDAC and latch to the
 // calibration engine (newt_cal) until it commits or stops. Every register runs on the falling edge of
 // clk and the latch evaluates while clk is high. pd powers the analog blocks down at once and releases
-// through two flops.
+// through two flops. The conversion registers, the engine and the terms each have a clock gate, so in
+// power-down the clock reaches only the synchronisers, the host port and a few status and enable flops.
 module newt_seq (
   input  logic       clk,
   input  logic       rst_n,
@@ -58,11 +59,24 @@ module newt_seq (
 
   assign pd_a = pd | pd_sync[1];
 
-  // The calibration sees pd one flop after the synchroniser, because pd_sync asserts without a
-  // clock and would otherwise reach the engine's flops at different times on the same edge.
+  // Sequencer clock. A flop drops the gate enable once the synchronised pd has been seen and no
+  // calibration runs, so the engine has aborted and the conversion has parked on clocks that
+  // still ran. The enable returns on the edge after pd_sync[0] falls, so the first conversion
+  // starts on the same edge as with a free-running clock. pd reaches the gate only through
+  // that flop.
   logic pd_seen;
+  logic awake;
+  logic sequencer_clock;
 
   always_ff @(negedge clk or negedge run_rst_n)
+    if (!run_rst_n) awake <= 1'b1;
+    else            awake <= !(pd_seen && !cal_busy && pd_sync[0]);
+
+  newt_clock_gate sequencer_gate (.clk, .enable(awake), .gated(sequencer_clock));
+
+  // The calibration sees pd one flop after the synchroniser, because pd_sync asserts without a
+  // clock and would otherwise reach the engine's flops at different times on the same edge.
+  always_ff @(negedge sequencer_clock or negedge run_rst_n)
     if (!run_rst_n) pd_seen <= 1'b1;
     else            pd_seen <= pd_sync[1];
 
@@ -77,7 +91,7 @@ module newt_seq (
   assign cal_begin = cal_start && !cal_start_q && !cal_busy && !pd_seen;
 
   // calibration engine
-  logic              cal_rst_top, cal_latch_en, cal_commit, cal_abort, cal_rail;
+  logic              cal_rst_top, cal_latch_en, cal_commit, cal_finishing, cal_abort, cal_rail;
   logic [9:0]        cal_array;
   logic [5:0]        cal_code;
   logic signed [7:0] cal_term [4];
@@ -85,16 +99,17 @@ module newt_seq (
   newt_cal engine (
     .clk, .rst_n(run_rst_n), .start(cal_begin), .pd_seen, .comp,
     .busy(cal_busy), .rst_top(cal_rst_top), .latch_en(cal_latch_en), .array(cal_array),
-    .cal(cal_code), .commit(cal_commit), .term(cal_term), .abort(cal_abort),
-    .saturate(cal_rail)
+    .cal(cal_code), .commit(cal_commit), .finishing(cal_finishing), .term(cal_term),
+    .abort(cal_abort), .saturate(cal_rail)
   );
 
   // retained terms
-  logic signed [7:0] term [4];
+  logic signed [7:0] term_next [4];
 
   newt_terms terms (
-    .clk, .rst_n(run_rst_n), .cal_busy, .commit(cal_commit), .commit_term(cal_term), .term_sel,
-    .term_wdata, .term_we, .term_rdata, .term, .terms_valid
+    .clk, .rst_n(run_rst_n), .cal_busy, .commit(cal_commit), .finishing(cal_finishing),
+    .commit_term(cal_term), .term_sel, .term_wdata, .term_we, .term_rdata, .term_next,
+    .terms_valid
   );
 
   // conversion state
@@ -116,20 +131,21 @@ module newt_seq (
   assign code_next = (step == 4'd15) ? TRACK_CODE
                    : (code & ~trial) | (comp ? 10'b0 : trial) | (trial >> 1);
 
-  // a conversion uses the terms that stood at its sampling edge, whatever the host writes meanwhile
+  // A conversion uses the terms that stood at its sampling edge, whatever the host writes
+  // meanwhile. A write that lands on that edge counts, because the host gave it before.
   logic signed [7:0] term_used [4];
 
-  always_ff @(negedge clk or negedge run_rst_n)
+  always_ff @(negedge sequencer_clock or negedge run_rst_n)
     if (!run_rst_n)
       for (int k = 0; k < 4; k++) term_used[k] <= '0;
     else if (!pd_sync[1] && step == STEP_HOLD - 4'd1)
-      for (int k = 0; k < 4; k++) term_used[k] <= term[k];
+      for (int k = 0; k < 4; k++) term_used[k] <= term_next[k];
 
   newt_correct correct (
     .bits(code_next[9:6]), .term(term_used), .cal(cal_next), .saturated(cal_sat_next)
   );
 
-  always_ff @(negedge clk or negedge run_rst_n) begin
+  always_ff @(negedge sequencer_clock or negedge run_rst_n) begin
     if (!run_rst_n) begin
       step       <= '0;
       code       <= TRACK_CODE;
@@ -159,7 +175,7 @@ module newt_seq (
     end
   end
 
-  // sticky flags
+  // sticky flags, on the free-running clock so that a term write in power-down clears one
   always_ff @(negedge clk or negedge run_rst_n)
     if (!run_rst_n)                                        cal_saturated <= 1'b0;
     else if (cal_begin || (term_we && !cal_busy))          cal_saturated <= 1'b0;

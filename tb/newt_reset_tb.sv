@@ -6,6 +6,7 @@ module newt_reset_tb;
   localparam real PERIOD = 62.5;
 
   logic       clk = 1'b0;
+  logic       clk_run = 1'b1;
   logic       rst_n = 1'b1;
   logic       pd = 1'b0;
   logic       cal_start = 1'b0;
@@ -23,7 +24,7 @@ module newt_reset_tb;
 
   newt_seq dut (.*);
 
-  always #(PERIOD / 2) clk = ~clk;
+  always #(PERIOD / 2) if (clk_run) clk = ~clk;
 
   int unknown;
 
@@ -51,6 +52,21 @@ module newt_reset_tb;
     rst_n = 1'b1;
     #(40 * PERIOD);
     count_unknown("after release");
+
+    // asserted in power-down with the clock stopped, released with the clock running
+    pd = 1'b1;
+    #(8 * PERIOD);
+    clk_run = 1'b0;
+    #100 rst_n = 1'b0;
+    #1 count_unknown("in reset with the clock stopped");
+    #100 clk_run = 1'b1;
+    #(4 * PERIOD);
+    rst_n = 1'b1;
+    #(8 * PERIOD);
+    count_unknown("after release in power-down");
+    pd = 1'b0;
+    #(40 * PERIOD);
+    count_unknown("after pd release");
 
     $display("unknown_outputs = %0d", unknown);
     $finish;

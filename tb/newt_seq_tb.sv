@@ -153,6 +153,7 @@ module newt_seq_tb;
     end
   endtask
 
+  // a write is taken on one falling edge and lands on the next
   task automatic write_term(input int sel, input logic [7:0] value);
     @(posedge clk);
     term_sel   <= 2'(sel);
@@ -160,6 +161,8 @@ module newt_seq_tb;
     term_we    <= 1'b1;
     @(posedge clk);
     term_we    <= 1'b0;
+    @(negedge clk);
+    #1;
   endtask
 
   function automatic real magnitude(input real x);
@@ -323,6 +326,30 @@ module newt_seq_tb;
     end
   end
 
+  // edges of the three gated clocks
+  int sequencer_ticks = 0;
+  int engine_ticks = 0;
+  int term_ticks = 0;
+
+  always @(negedge dut.sequencer_clock) sequencer_ticks++;
+  always @(negedge dut.engine.engine_clock) engine_ticks++;
+  always @(negedge dut.terms.term_clock) term_ticks++;
+
+  function automatic int gated_ticks();
+    return sequencer_ticks + engine_ticks + term_ticks;
+  endfunction
+
+  // falling edges of clk from now to the first data_valid
+  task automatic edges_to_code(output int edges);
+    edges = 0;
+    while (edges < 40) begin
+      @(negedge clk);
+      #1;
+      edges++;
+      if (data_valid === 1'b1) break;
+    end
+  endtask
+
   // Histogram of a slow ramp in 1/16 LSB steps; DNL and end-point INL of the codes inside it
   task automatic measure_dnl(input real from, input real to, output real worst_dnl,
                              output real worst_inl);
@@ -367,10 +394,14 @@ module newt_seq_tb;
     end
   endtask
 
-  // pd raised `after` clocks into a calibration, held, released
+  // pd raised in clock `after` of a calibration, held, released
   task automatic abort_by_pd(input int after, input bit stop_clock, input logic [3:0][7:0] old);
     logic [3:0][7:0] found;
     realtime         released;
+    int              ticks, edges;
+    string           label;
+    label = $sformatf("pd in clock %0d of a calibration", after);
+    if (stop_clock) label = {label, ", clock stopped"};
     load_terms(old);
     pulse_cal_start();
     repeat (after) @(posedge clk);
@@ -378,28 +409,165 @@ module newt_seq_tb;
     pd = 1'b1;
     #1;
     check(rst_top === 1'b0 && latch === 1'b0 && samp === 1'b0,
-          $sformatf("pd %0d clocks into a calibration turns the analog controls off", after));
+          {label, " turns the analog controls off"});
     if (stop_clock) begin
       clk_run = 1'b0;
       #1000;
+      check(rst_top === 1'b0 && latch === 1'b0 && samp === 1'b0 && pd_a === 1'b1,
+            {label, " holds the analog controls off"});
       clk_run = 1'b1;
     end
-    repeat (6) @(posedge clk);
+    repeat (4) @(posedge clk);
+    check(cal_busy === 1'b0 && cal_aborted === 1'b1 && cal_saturated === 1'b0,
+          {label, " aborts it"});
+    ticks = gated_ticks();
+    repeat (8) @(posedge clk);
+    check(gated_ticks() == ticks && cal_busy === 1'b0,
+          $sformatf("%s: %0d gated clock edges in power-down", label, gated_ticks() - ticks));
     pd = 1'b0;
     released = $realtime;
-    check(cal_busy === 1'b0 && cal_aborted === 1'b1,
-          $sformatf("pd %0d clocks into a calibration aborts it", after));
-    read_terms(found);
-    check(found == old && terms_valid === 1'b1,
-          $sformatf("pd %0d clocks in keeps the old terms (%s)", after, terms_text(found)));
-    @(posedge data_valid);
+    edges_to_code(edges);
+    check(edges == 18, $sformatf("%s: first code on falling edge %0d after the release", label,
+                                 edges));
     check(($realtime - released) / PERIOD < 19.0,
           $sformatf("first code %.2f clocks after pd release", ($realtime - released) / PERIOD));
+    read_terms(found);
+    check(found == old && terms_valid === 1'b1,
+          $sformatf("%s keeps the old terms (%s)", label, terms_text(found)));
+  endtask
+
+  // Every pattern of sixteenths of the four differences d_k = sum - 64, through the engine's own
+  // term logic. The integer parts run from -2 to 2 so that every term fits in 8 bits. The sums
+  // are set in the idle engine, whose clock is off, so they hold until the next calibration
+  // clears them.
+  task automatic rounding_cases();
+    // errors in sixteenths of a code (1/64 LSB), integers to keep the loop fast
+    int worst_carry [4] = '{0, 0, 0, 0};
+    int worst_code = 0;
+    int worst_line = 0;
+    int overflows = 0;
+    int d [4];
+    int error [4];
+    int exact, exact_below, term_k, term_below, carry, total;
+    int code_high, code_low, line_high, line_low, slope_part;
+
+    wait (cal_busy === 1'b0);
+    for (int n = 0; n < 65536; n++) begin
+      for (int k = 0; k < 4; k++) begin
+        d[k] = 16 * ((n * (k + 3)) % 5 - 2) + ((n >> (4 * k)) & 15);
+        dut.engine.sum[k] = 11'(d[k] + 64);
+      end
+      #1;
+      if (dut.engine.overflow !== 1'b0) overflows++;
+
+      // the carry into bit k moves the correction by e_k - (e_6 + ... + e_(k-1))
+      exact_below = 0;
+      term_below = 0;
+      for (int k = 0; k < 4; k++) begin
+        exact = d[k] + exact_below;
+        term_k = 16 * int'($signed(dut.engine.term[k]));
+        error[k] = term_k - exact;
+        carry = (term_k - term_below) - (exact - exact_below);
+        if (carry < 0) carry = -carry;
+        if (carry > worst_carry[k]) worst_carry[k] = carry;
+        exact_below += exact;
+        term_below += term_k;
+      end
+
+      // Each pattern of bits 9 to 6 is a block of 64 codes whose correction error is the sum of
+      // error[k] over its set bits, so the worst block takes every error of one sign. Against
+      // the line through codes 0 and 1023 (scaled by 1023), bit k adds
+      // 1023 error[k] - 64 2^k total, and the last code of a block another -63 total.
+      total = error[0] + error[1] + error[2] + error[3];
+      code_high = 0;
+      code_low = 0;
+      line_high = total < 0 ? -63 * total : 0;
+      line_low = total > 0 ? -63 * total : 0;
+      for (int k = 0; k < 4; k++) begin
+        if (error[k] > 0) code_high += error[k];
+        else code_low += error[k];
+        slope_part = 1023 * error[k] - (64 << k) * total;
+        if (slope_part > 0) line_high += slope_part;
+        else line_low += slope_part;
+      end
+      if (code_high > worst_code) worst_code = code_high;
+      if (-code_low > worst_code) worst_code = -code_low;
+      if (line_high > worst_line) worst_line = line_high;
+      if (-line_low > worst_line) worst_line = -line_low;
+    end
+
+    $display("rounding_patterns = 65536");
+    for (int k = 0; k < 4; k++)
+      $display("carry_error_bit%0d_lsb = %.4f", k + 6, real'(worst_carry[k]) / 64.0);
+    $display("code_error_lsb = %.4f", real'(worst_code) / 64.0);
+    $display("rounding_inl_lsb = %.4f", real'(worst_line) / 64.0 / 1023.0);
+    check(overflows == 0, $sformatf("%0d rounding patterns overflow", overflows));
+    for (int k = 0; k < 4; k++)
+      check(worst_carry[k] <= 8, $sformatf("carry rounding of bit %0d: %.4f LSB", k + 6,
+                                           real'(worst_carry[k]) / 64.0));
+    check(worst_code <= 120, $sformatf("rounding error of a code against the exact terms: %.4f LSB",
+                                       real'(worst_code) / 64.0));
+  endtask
+
+  // input in LSB where the code first reaches c, by bisection with noise off
+  task automatic find_edge(input int c, output real x);
+    real low, high, middle;
+    int  code;
+    low = real'(c) - 514.0;
+    high = real'(c) - 510.0;
+    repeat (14) begin
+      middle = (low + high) / 2.0;
+      convert(middle, code);
+      if (code >= c) high = middle;
+      else low = middle;
+    end
+    x = (low + high) / 2.0;
+  endtask
+
+  // Scratch sums 72, 64, 56 and 47 at the end of a calibration, on an array whose exact terms are
+  // 8, 8, 8 and 7 sixteenths of a code (bits 6 to 8 at 0.125 LSB, bit 9 at 0.109 LSB). Each term
+  // rounded alone would put the 511/512 step 0.48 LSB off.
+  task automatic worked_case();
+    int              sums [4] = '{72, 64, 56, 47};
+    logic [3:0][7:0] expected = {8'sd3, 8'sd2, 8'sd1, 8'sd1};
+    logic [3:0][7:0] found;
+    real             edges [3];
+    real             edge_found, step_error;
+
+    set_array(0.0, 0.0, 0.125, 0.125, 0.125, 0.109375, 0.0);
+    set_cal_gain(1.0);
+    set_offset(0.0);
+    set_injection(0.0);
+    set_noise(0.0);
+    for (int k = 0; k < 4; k++)
+      $display("worked case: exact term of bit %0d %.4f codes", k + 6, true_term(k + 6));
+
+    pulse_cal_start();
+    #(cal_edge0 + 641.25 * PERIOD - $realtime);
+    check(dut.engine.waiting === 1'b1, "worked case: the sums are set in the wait before the commit");
+    for (int k = 0; k < 4; k++) dut.engine.sum[k] = 11'(sums[k]);
+    wait (cal_busy === 1'b0);
+    #1;
+    read_terms(found);
+    check(found == expected && terms_valid === 1'b1 && cal_saturated === 1'b0,
+          $sformatf("worked case: terms %s", terms_text(found)));
+
+    // edges into codes 511, 512 and 513; the carry is the edge into 512
+    for (int i = 0; i < 3; i++) begin
+      find_edge(511 + i, edge_found);
+      edges[i] = edge_found;
+    end
+    step_error = magnitude(edges[1] - edges[0] - 1.0);
+    if (magnitude(edges[2] - edges[1] - 1.0) > step_error)
+      step_error = magnitude(edges[2] - edges[1] - 1.0);
+    $display("worked_case_edges_lsb = %.4f %.4f %.4f", edges[0], edges[1], edges[2]);
+    $display("worked_case_step_error_lsb = %.4f", step_error);
+    check(step_error <= 0.125, $sformatf("worked case: 511/512 step %.4f LSB off", step_error));
   endtask
 
   task automatic calibration_cases();
     int              clocks, commits, keeps;
-    int              abort_at [9] = '{0, 1, 2, 3, 5, 8, 9, 327, 641};
+    int              abort_at [15] = '{0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 200, 327, 639, 640, 641};
     realtime         committed_at, first_code_at;
     real             worst_dnl, worst_inl, allowance, sigma;
     real             coefficient [4] = '{1.0, 2.0, 6.0, 22.0};
@@ -441,28 +609,29 @@ module newt_seq_tb;
              nulls[1], real'(nulls[0] - nulls[1]) / 2.0,
              (ideal_null(10'd512, 10'd511) - ideal_null(10'd511, 10'd512)) / 2.0);
 
-    // the same arithmetic from the 64 nulls seen on the cal bus, rounded half up
+    // the same arithmetic from the 64 nulls seen on the cal bus: each d_k rounded half up, then
+    // the recursion on rounded values
     read_terms(committed);
     begin
-      real below, exact;
-      int  sum;
-      below = 0.0;
+      int below, sum, term_k;
+      below = 0;
       for (int k = 0; k < 4; k++) begin
         sum = 0;
         for (int r = 0; r < 8; r++)
           sum += nulls[8 * r + 2 * (3 - k)] - nulls[8 * r + 2 * (3 - k) + 1];
-        exact = real'(sum - 64) + below;
-        below += exact;
-        expected[k] = 8'(int'($floor(exact / 16.0 + 0.5)));
+        term_k = int'($floor(real'(sum - 64 + 8) / 16.0)) + below;
+        below += term_k;
+        expected[k] = 8'(term_k);
       end
       check(committed == expected, $sformatf("terms %s, from the nulls %s", terms_text(committed),
                                              terms_text(expected)));
     end
 
-    // terms against the model: rounding, plus three sigma of noise and null quantisation
+    // Terms against the model: half a code of rounding for each rounded difference that a term
+    // carries (1, 2, 4 and 8 of them), half a code of null quantisation, and three sigma of noise.
     sigma = $sqrt(((null_noise() / cal_step()) ** 2 + 1.0 / 12.0) / 16.0);
     for (int k = 0; k < 4; k++) begin
-      allowance = 1.0 + 3.0 * sigma * $sqrt(coefficient[k]);
+      allowance = 0.5 * real'(1 << k) + 0.5 + 3.0 * sigma * $sqrt(coefficient[k]);
       $display("term of bit %0d: %0d codes, model %.2f, allowed %.2f", k + 6,
                $signed(committed[k]), true_term(k + 6), allowance);
       check(magnitude(real'($signed(committed[k])) - true_term(k + 6)) <= allowance,
@@ -539,9 +708,19 @@ module newt_seq_tb;
     check(found == reference && terms_valid === 1'b1,
           "the calibration commits after ignored writes");
 
-    // pd in every phase of a direction, in the wait before the commit, and with the clock stopped
-    foreach (abort_at[i]) abort_by_pd(abort_at[i], 1'b0, pattern_a);
-    abort_by_pd(200, 1'b1, pattern_a);
+    // pd in every clock of a direction, in the middle, at the last null and in the wait before
+    // the commit, with the clock running and stopped
+    foreach (abort_at[i]) begin
+      abort_by_pd(abort_at[i], 1'b0, pattern_a);
+      abort_by_pd(abort_at[i], 1'b1, pattern_a);
+    end
+
+    // a calibration restarted after an abort
+    calibrate(clocks);
+    read_terms(found);
+    check(clocks == CAL_CLOCKS && found == reference && terms_valid === 1'b1
+          && cal_aborted === 1'b0 && cal_saturated === 1'b0,
+          $sformatf("a calibration after an abort commits %s", terms_text(found)));
 
     // rst_n in the middle: aborted, terms cleared as by any reset
     load_terms(pattern_a);
@@ -611,6 +790,115 @@ module newt_seq_tb;
       check(!busy_seen && cal_saturated === 1'b1 && cal_aborted === 1'b0,
             "cal_start during pd is ignored and leaves the flags");
     end
+  endtask
+
+  int busy_rises = 0;
+
+  always @(posedge cal_busy) busy_rises++;
+
+  // Power-down with the host clock running: the gated clocks stop, the host port still works
+  task automatic power_down_cases();
+    logic [3:0][7:0] pattern_b = {8'h81, 8'h7f, 8'h3c, 8'he6};
+    logic [3:0][7:0] zero = '0;
+    logic [3:0][7:0] expected, found;
+    int              ticks, sequencer_before, term_before, edges, clocks, rises;
+
+    // converting, only the sequencer clock runs
+    @(posedge data_valid);
+    ticks = engine_ticks + term_ticks;
+    sequencer_before = sequencer_ticks;
+    @(posedge data_valid);
+    check(engine_ticks + term_ticks == ticks && sequencer_ticks - sequencer_before == 16,
+          $sformatf("one conversion: %0d sequencer, %0d engine and term clock edges",
+                    sequencer_ticks - sequencer_before, engine_ticks + term_ticks - ticks));
+
+    // cold start in power-down: reset, then all four terms written with the clock running
+    pd = 1'b1;
+    rst_n = 1'b0;
+    #(2 * PERIOD);
+    rst_n = 1'b1;
+    repeat (6) @(posedge clk);
+    ticks = sequencer_ticks + engine_ticks;
+    term_before = term_ticks;
+    for (int k = 0; k < 4; k++) begin
+      check(terms_valid === 1'b0, $sformatf("terms_valid low before term %0d in power-down", k));
+      write_term(k, pattern_b[k]);
+    end
+    read_terms(found);
+    check(found == pattern_b && terms_valid === 1'b1,
+          $sformatf("four terms written in power-down read back %s", terms_text(found)));
+    check(sequencer_ticks + engine_ticks == ticks && term_ticks - term_before == 4,
+          $sformatf("four writes in power-down: %0d term clock edges, %0d others",
+                    term_ticks - term_before, sequencer_ticks + engine_ticks - ticks));
+    check(pd_a === 1'b1 && samp === 1'b0 && latch === 1'b0 && cal_busy === 1'b0
+          && data_valid === 1'b0, "writes in power-down leave the converter powered down");
+    pd = 1'b0;
+    edges_to_code(edges);
+    read_terms(found);
+    check(edges == 18 && found == pattern_b && terms_valid === 1'b1,
+          $sformatf("release after writes in power-down: code on edge %0d, terms %s", edges,
+                    terms_text(found)));
+
+    // a term write and pd in the same clock: the write lands, then the clock stops
+    expected = pattern_b;
+    expected[2] = 8'h55;
+    @(posedge clk);
+    term_sel   <= 2'd2;
+    term_wdata <= 8'h55;
+    term_we    <= 1'b1;
+    pd         <= 1'b1;
+    @(posedge clk);
+    term_we    <= 1'b0;
+    repeat (4) @(posedge clk);
+    ticks = gated_ticks();
+    repeat (8) @(posedge clk);
+    read_terms(found);
+    check(found == expected && terms_valid === 1'b1 && gated_ticks() == ticks,
+          $sformatf("term write with pd in the same clock: terms %s, %0d gated edges after",
+                    terms_text(found), gated_ticks() - ticks));
+    pd = 1'b0;
+    edges_to_code(edges);
+    check(edges == 18, $sformatf("release after a write with pd: code on edge %0d", edges));
+
+    // A cal_start in power-down is ignored, also one that arrives while the clock is stopped and
+    // is still high when it restarts. The host raises it again after the release.
+    rises = busy_rises;
+    pd = 1'b1;
+    repeat (6) @(posedge clk);
+    clk_run = 1'b0;
+    #100;
+    cal_start = 1'b1;
+    #1000;
+    clk_run = 1'b1;
+    repeat (4) @(posedge clk);
+    cal_start = 1'b0;
+    repeat (4) @(posedge clk);
+    check(busy_rises == rises && cal_busy === 1'b0,
+          "cal_start with the clock stopped in power-down is ignored");
+    pd = 1'b0;
+    repeat (4) @(negedge clk);
+    calibrate(clocks);
+    check(clocks == CAL_CLOCKS && cal_aborted === 1'b0 && terms_valid === 1'b1,
+          $sformatf("cal_start after the release calibrates in %0d clocks", clocks));
+
+    // rst_n with the clock stopped in power-down clears the terms at once
+    pd = 1'b1;
+    repeat (6) @(posedge clk);
+    clk_run = 1'b0;
+    #100;
+    rst_n = 1'b0;
+    #10;
+    read_terms(found);
+    check(found == zero && terms_valid === 1'b0 && cal_aborted === 1'b1 && pd_a === 1'b1,
+          "rst_n clears the terms with the clock stopped in power-down");
+    #100;
+    clk_run = 1'b1;
+    #(2 * PERIOD);
+    rst_n = 1'b1;
+    repeat (4) @(posedge clk);
+    pd = 1'b0;
+    edges_to_code(edges);
+    check(edges == 18, $sformatf("release after a reset in power-down: code on edge %0d", edges));
   endtask
 
   real               inputs [9] = '{-600.2, -511.7, -100.4, -0.3, 0.3, 13.6, 255.5, 511.2, 700.9};
@@ -706,8 +994,10 @@ module newt_seq_tb;
     pd = 1'b0;
     begin
       realtime released;
+      int      edges;
       released = $realtime;
-      @(posedge data_valid);
+      edges_to_code(edges);
+      check(edges == 18, $sformatf("first code on falling edge %0d after pd release", edges));
       check(($realtime - released) / PERIOD < 19.0,
             $sformatf("first code %.2f clocks after pd release", ($realtime - released) / PERIOD));
       check(data == ideal_code(vin_lsb), $sformatf("first code after pd: %0d", data));
@@ -728,7 +1018,10 @@ module newt_seq_tb;
     write_term(3, errors[3]);
     check(cal_saturated === 1'b0, "cal_saturated cleared by a term write");
 
+    rounding_cases();
+    worked_case();
     calibration_cases();
+    power_down_cases();
 
     $display("misses = %0d", misses);
     $display("failures = %0d", failures);
