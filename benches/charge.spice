@@ -12,16 +12,22 @@ VREF VREF_SRC 0 {vref}
 RREF VREF_SRC VREF 1
 
 * Inputs, one DC level a conversion
-* The levels sit up to 0.4 LSB off the code centres, alternating in sign, so that the fit can tell
-* the sampling gain from the DAC step without soaking up a step at mid-scale.
+* The first eleven sit up to 0.4 LSB off the code centres, alternating in sign, so that the fit
+* can tell the sampling gain from the DAC step without soaking up a step at mid-scale. The last
+* four are -0.75, -0.25, +0.25 and +0.75 LSB, all nulled at the track code, so that the step at
+* 0 V is read at one DAC state and no weight error of bit 9 can pass for it.
 VINP VINP_SRC 0 PWL(0 0.450442 1010n 0.450442 1011n 0.549867 2010n 0.549867 2011n 0.650412
 + 3010n 0.650412 3011n 0.750210 4010n 0.750210 4011n 0.849262 5010n 0.849262 5011n 0.900000
 + 6010n 0.900000 6011n 0.950738 7010n 0.950738 7011n 1.049790 8010n 1.049790 8011n 1.149588
-+ 9010n 1.149588 9011n 1.250133 10010n 1.250133 10011n 1.349558)
++ 9010n 1.149588 9011n 1.250133 10010n 1.250133 10011n 1.349558 11010n 1.349558 11011n 0.8993005
++ 12010n 0.8993005 12011n 0.8997668 13010n 0.8997668 13011n 0.9002332 14010n 0.9002332
++ 14011n 0.9006995)
 VINN VINN_SRC 0 PWL(0 1.349558 1010n 1.349558 1011n 1.250133 2010n 1.250133 2011n 1.149588
 + 3010n 1.149588 3011n 1.049790 4010n 1.049790 4011n 0.950738 5010n 0.950738 5011n 0.900000
 + 6010n 0.900000 6011n 0.849262 7010n 0.849262 7011n 0.750210 8010n 0.750210 8011n 0.650412
-+ 9010n 0.650412 9011n 0.549867 10010n 0.549867 10011n 0.450442)
++ 9010n 0.650412 9011n 0.549867 10010n 0.549867 10011n 0.450442 11010n 0.450442 11011n 0.9006995
++ 12010n 0.9006995 12011n 0.9002332 13010n 0.9002332 13011n 0.8997668 14010n 0.8997668
++ 14011n 0.8993005)
 RINP VINP_SRC VINP 50
 RINN VINN_SRC VINN 50
 
@@ -43,7 +49,7 @@ XBLOW LOW_L 0 0 VDDD VDDD LOW sky130_fd_sc_hd__buf_2
 * The input steps with the track code, so that both share one burst of short time steps.
 VD5 D5_L 0 PWL(0 {vdd} 6400n {vdd} 6400.5n 0 7010n 0 7010.5n {vdd} 7400n {vdd} 7400.5n 0
 + 8010n 0 8010.5n {vdd} 8400n {vdd} 8400.5n 0 9010n 0 9010.5n {vdd} 9400n {vdd} 9400.5n 0
-+ 10010n 0 10010.5n {vdd} 10400n {vdd} 10400.5n 0)
++ 10010n 0 10010.5n {vdd} 10400n {vdd} 10400.5n 0 11010n 0 11010.5n {vdd})
 VD4 D4_L 0 PWL(0 0 400n 0 400.5n {vdd} 1010n {vdd} 1010.5n 0 1400n 0 1400.5n {vdd}
 + 2010n {vdd} 2010.5n 0 2400n 0 2400.5n {vdd} 3010n {vdd} 3010.5n 0 6400n 0 6400.5n {vdd}
 + 7010n {vdd} 7010.5n 0 7400n 0 7400.5n {vdd} 8010n {vdd} 8010.5n 0)
@@ -58,16 +64,16 @@ VD1 D1_L 0 PWL(0 0 400n 0 400.5n {vdd} 1010n {vdd} 1010.5n 0 1400n 0 1400.5n {vd
 + 5010n {vdd} 5010.5n 0 8400n 0 8400.5n {vdd} 9010n {vdd} 9010.5n 0)
 VD0 D0_L 0 PWL(0 0 1400n 0 1400.5n {vdd} 2010n {vdd} 2010.5n 0 4400n 0 4400.5n {vdd}
 + 5010n {vdd} 5010.5n 0 7400n 0 7400.5n {vdd} 8010n {vdd} 8010.5n 0 8400n 0 8400.5n {vdd}
-+ 9010n {vdd} 9010.5n 0 10400n 0 10400.5n {vdd})
++ 9010n {vdd} 9010.5n 0 10400n 0 10400.5n {vdd} 11010n {vdd} 11010.5n 0)
 VK3 K3_L 0 PWL(0 0 2400n 0 2400.5n {vdd} 3010n {vdd} 3010.5n 0 6400n 0 6400.5n {vdd}
 + 7010n {vdd} 7010.5n 0 7400n 0 7400.5n {vdd} 8010n {vdd} 8010.5n 0 9400n 0 9400.5n {vdd}
-+ 10010n {vdd} 10010.5n 0 10400n 0 10400.5n {vdd})
++ 10010n {vdd} 10010.5n 0 10400n 0 10400.5n {vdd} 11010n {vdd} 11010.5n 0)
 VK2 K2_L 0 PWL(0 0 1400n 0 1400.5n {vdd} 2010n {vdd} 2010.5n 0 2400n 0 2400.5n {vdd}
 + 3010n {vdd} 3010.5n 0 4400n 0 4400.5n {vdd} 5010n {vdd} 5010.5n 0 7400n 0 7400.5n {vdd}
-+ 8010n {vdd} 8010.5n 0 8400n 0 8400.5n {vdd} 9010n {vdd} 9010.5n 0 10400n 0 10400.5n {vdd})
++ 8010n {vdd} 8010.5n 0 8400n 0 8400.5n {vdd} 9010n {vdd} 9010.5n 0 10400n 0 10400.5n {vdd} 11010n {vdd} 11010.5n 0)
 VK1 K1_L 0 PWL(0 0 400n 0 400.5n {vdd} 1010n {vdd} 1010.5n 0 1400n 0 1400.5n {vdd}
 + 2010n {vdd} 2010.5n 0 4400n 0 4400.5n {vdd} 5010n {vdd} 5010.5n 0 6400n 0 6400.5n {vdd}
-+ 7010n {vdd} 7010.5n 0 7400n 0 7400.5n {vdd} 8010n {vdd} 8010.5n 0 10400n 0 10400.5n {vdd})
++ 7010n {vdd} 7010.5n 0 7400n 0 7400.5n {vdd} 8010n {vdd} 8010.5n 0 10400n 0 10400.5n {vdd} 11010n {vdd} 11010.5n 0)
 VK0 K0_L 0 PWL(0 0 1400n 0 1400.5n {vdd} 2010n {vdd} 2010.5n 0 3400n 0 3400.5n {vdd}
 + 4010n {vdd} 4010.5n 0 7400n 0 7400.5n {vdd} 8010n {vdd} 8010.5n 0 9400n 0 9400.5n {vdd}
 + 10010n {vdd} 10010.5n 0)
@@ -99,23 +105,23 @@ XLATCH VDDA 0 OUTP OUTN LOW COMP newt_latch
 
 .control
 save topp topn
-tran 50n 11u
+tran 50n 15u
 
 * Residual at 950 ns of each conversion
 linearize topp topn
 set linplot = $curplot
-let residual = vector(11)
+let residual = vector(15)
 let k = 0
-while k < 11
+while k < 15
   let index = floor((k*1u + 950n)/50n + 0.5)
   let residual[k] = topp[index] - topn[index]
   let k = k + 1
 end
 
 setplot new
-let number = vector(11)
-compose vin values (-0.899115) (-0.700265) (-0.499177) (-0.299581) (-0.101477) 0.000000 0.101477 0.299581 0.499177 0.700265 0.899115
-compose code values 994 887 780 673 566 512 458 351 244 137 30
+let number = vector(15)
+compose vin values (-0.899115) (-0.700265) (-0.499177) (-0.299581) (-0.101477) 0.000000 0.101477 0.299581 0.499177 0.700265 0.899115 (-0.001399) (-0.0004664) 0.0004664 0.001399
+compose code values 994 887 780 673 566 512 458 351 244 137 30 512 512 512 512
 let vdiff = {$linplot}.residual
 setscale number
 set wr_singlescale

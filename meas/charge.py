@@ -1,4 +1,4 @@
-"""Input-dependent sampling charge: residue of nulled top-plate voltages from a straight line."""
+"""Input-dependent sampling charge: residue of nulled top-plate voltages from a straight line, and the step at 0 V."""
 
 import argparse
 import os
@@ -9,6 +9,9 @@ import numpy as np
 # Nominal LSB, 2 VREF eta / 1040 at eta = 0.97, for the dac_step_lsb print only
 LSB_V = 2 * 1.0 * 0.97 / 1040
 MID_CODE = 512
+
+# Inputs closer to 0 V than this, and not on it, belong to the step group
+STEP_WINDOW_V = 2 * LSB_V
 
 
 def read_residuals(path):
@@ -25,6 +28,12 @@ def read_residuals(path):
     if not all(np.all(np.isfinite(column)) for column in columns):
         raise ValueError(f"{path}: non-finite value")
     return columns
+
+
+def split_groups(vin):
+    """Boolean masks of the sweep and of the step group (just either side of 0 V)."""
+    near = (np.abs(vin) < STEP_WINDOW_V) & (vin != 0)
+    return ~near, near
 
 
 def fit_residue(vin, code, vdiff):
@@ -55,6 +64,27 @@ def fit_residue(vin, code, vdiff):
     }
 
 
+def fit_step(vin, code, vdiff):
+    """Fit vdiff = a vin + c + s sign(vin) / 2 to inputs just either side of 0 V at one code.
+
+    s is the jump of the nulled top-plate voltage from 0 V- to 0 V+, in volts at the top plates.
+    A positive s reads a positive input as larger, so it moves the codes above mid-scale up.
+    """
+    if np.any(vin == 0) or np.any(np.abs(vin) >= STEP_WINDOW_V):
+        raise ValueError("the step group holds an input on 0 V or outside the window")
+    if min(np.sum(vin < 0), np.sum(vin > 0)) < 2:
+        raise ValueError("the step needs two inputs on each side of 0 V")
+    if len(set(code.tolist())) != 1:
+        raise ValueError("the inputs of the step group are not nulled at one code")
+    basis = np.column_stack([vin, np.ones_like(vin), np.sign(vin) / 2])
+    coefficients, *_ = np.linalg.lstsq(basis, vdiff, rcond=None)
+    slope, level, step = coefficients
+    if not 0.5 < slope < 1.5:
+        raise ValueError(f"slope {slope:.4f} near 0 V: the nulls do not follow the input")
+    return {"step_v": step, "slope": slope, "level_v": level,
+            "residue_v": vdiff - basis @ coefficients}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--file", default="residual.txt", help="deck table, relative to SIGNOFF_DIR")
@@ -62,12 +92,22 @@ def main(argv=None):
 
     directory = os.environ.get("SIGNOFF_DIR", ".")
     vin, code, vdiff = read_residuals(os.path.join(directory, args.file))
-    result = fit_residue(vin, code, vdiff)
-    for value, residue in zip(vin, result["residue_v"]):
-        print(f"input {value:+.4f} V: residue {residue / abs(result['step_v']):+.3f} LSB")
+    sweep, near = split_groups(vin)
+    result = fit_residue(vin[sweep], code[sweep], vdiff[sweep])
+    found = fit_step(vin[near], code[near], vdiff[near])
+    lsb = abs(result["step_v"])
+
+    for value, residue in zip(vin[sweep], result["residue_v"]):
+        print(f"input {value:+.4f} V: residue {residue / lsb:+.3f} LSB")
+    for value, residue in zip(vin[near], found["residue_v"]):
+        print(f"input {value * 1e3:+.4f} mV: residue from the step fit {residue / lsb:+.4f} LSB")
     print(f"residue_lsb = {result['residue_lsb']:.4f}")
     print(f"dac_step_lsb = {result['step_v'] / LSB_V:.4f}")
     print(f"offset_mv = {result['offset_v'] * 1e3:.4f}")
+    print(f"step_lsb = {abs(found['step_v']) / lsb:.4f}")
+    print(f"step_signed_lsb = {found['step_v'] / lsb:.4f}")
+    print(f"step_uv = {found['step_v'] * 1e6:.2f}")
+    print(f"step_slope = {found['slope']:.5f}")
     return 0
 
 
