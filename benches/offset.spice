@@ -43,10 +43,10 @@ XLOAD COMP 0 0 VDDD VDDD COMPB sky130_fd_sc_hd__inv_1
 .nodeset v(xlatch.hold)=0 v(xlatch.holdb)={vdd}
 
 * Logic drivers
-* SAMP falls on a falling clock edge after 5 clocks of track, and the latch then evaluates in
-* the high phase of the 10 bit cycles.
-VSAMPIN SAMPIN 0 dc {vdd} pwl(0 {vdd} 281n {vdd} 281.5n 0)
-VCLKIN CLKIN 0 dc 0 pulse(0 {vdd} 312.5n 0.5n 0.5n 30.75n 62.5n 10)
+* SAMP falls on a falling clock edge, and the latch then evaluates in the high phase of three bit
+* cycles. The operating point is the track state itself, so one clock of track is enough.
+VSAMPIN SAMPIN 0 dc {vdd} pwl(0 {vdd} 31n {vdd} 31.5n 0)
+VCLKIN CLKIN 0 dc 0 pulse(0 {vdd} 62.5n 0.5n 0.5n 30.75n 62.5n 3)
 * The PD input is referred to the logic supply, so that the control block can raise it
 * without knowing the corner's supply.
 VPDIN PDIN SUPD dc {-vdd}
@@ -59,25 +59,31 @@ option method=gear
 save v(comp) v(compb) i(vsupa) i(vsupp)
 
 * Threshold search at the conversion and calibration common modes
-* Each step runs one conversion at a fixed input and keeps the last of its 10 decisions, until
-* the interval is under 30 uV. A search that ends at an edge of +-30 mV runs again over
-* +-250 mV, so that a gross offset is still measured for the model.
+* Each step runs three bit cycles at a fixed input and keeps the last decision, until the
+* interval is one 29.3 uV bin. The first decision after the preamp turns on read up to 0.25 mV
+* off at tt. The third agreed with the tenth of a whole conversion within one bin at tt, ss_cold
+* and ff_hot with mismatch, so the search runs no longer.
+* The first search spans +-15 mV, the second 16 bins either side of the first result on the
+* same grid. A search that ends in its outermost bin runs again over +-15 mV, then +-250 mV, so
+* that a gross offset is still measured for the model.
 * Gear integration and a 0.5 ns step are needed for a clean decision. Trapezoidal
 * integration, or a 1 ns step at ff_hot, flips decisions at inputs of a few mV.
 let thresholds = vector(2)
 let results = vector(4)
 let index = 0
+let bin = 30m/1024
+let center = 0
+let half = 15m
 foreach common 0.9 1.0
-  let span = 30m
   let again = 1
   while again
-    let low = -span
-    let high = span
+    let low = center - half
+    let high = center + half
     while high - low gt 30u
       let middle = (low + high)/2
       alter vinp dc = $common + middle/2
       alter vinn dc = $common - middle/2
-      tran 0.5n 930n
+      tran 0.5n 245n
       let last = length(v(comp)) - 1
       if v(comp)[last] gt v(compb)[last]
         let high = middle
@@ -86,20 +92,30 @@ foreach common 0.9 1.0
       end
       destroy $curplot
     end
-    let again = (abs(low + high)/2 gt span - 1m) & (span lt 250m)
-    let span = 250m
+    let again = abs((low + high)/2 - center) gt half - bin
+    if again
+      if half lt 15m
+        let half = 15m
+      else
+        let again = half lt 250m
+        let half = 250m
+      end
+      let center = 0
+    end
   end
   let thresholds[index] = (low + high)/2
   let index = index + 1
+  let center = low
+  let half = 16 * bin
 end
 
 * Preamp current over the bit cycles, input balanced
 alter vinp dc = 0.9
 alter vinn dc = 0.9
-tran 1n 930n
-let window = (time gt 312.5n) & (time lt 925n)
+tran 1n 245n
+let window = (time gt 62.5n) & (time lt 240n)
 let charge = integ(-i(vsupp) * window)
-let results[0] = charge[length(charge) - 1]/(925n - 312.5n)
+let results[0] = charge[length(charge) - 1]/(240n - 62.5n)
 destroy $curplot
 
 * Noise of the preamp, SAMP low and latch in reset
@@ -116,10 +132,11 @@ setplot const
 delete all
 save i(vsupa) i(vsupp)
 
-* Power-down leakage of bias, preamp and latch, host current off
+* Power-down leakage of bias, preamp and latch, host current off, latch clock stopped
 alter ihost dc = 0
 alter vpdin dc = 0
 alter @vsampin[pwl] = [ 0 0 1u 0 ]
+alter @vclkin[pulse] = [ 0 0 62.5n 0.5n 0.5n 30.75n 62.5n 3 ]
 tran 1n 300n
 let window = time gt 200n
 let charge = integ(-(i(vsupa) + i(vsupp)) * window)

@@ -97,6 +97,7 @@ def main():
     print(f"threshold_mv = {params['threshold'] * 1e3:.4f}")
     print(f"threshold_cal_mv = {params['threshold_cal'] * 1e3:.4f}")
     print(f"injection_mv = {params['injection'] * 1e3:.4f}")
+    print(f"charge_step_lsb = {params['charge_step'] / (params['hold_gain'] * lsb):.4f}")
     for bit in range(9, 3, -1):
         weight = (params[f"p_bit{bit}"] + params[f"n_bit{bit}"]) * vref / lsb
         print(f"weight{bit}_error_lsb = {weight - (1 << bit):.4f}")

@@ -4,7 +4,9 @@ import os
 import re
 import subprocess
 
-from meas import hostvec, thd, weights
+import numpy as np
+
+from meas import charge, hostvec, thd, weights
 
 MODEL_RUN = os.path.join("build", "model", "newt_model_run.vvp")
 
@@ -13,18 +15,21 @@ BLOCK_DECKS = {
     "taps": "benches/taps.spice",
     "offset": "benches/offset.spice",
     "reset": "benches/top_reset.spice",
-    "thd": "benches/thd.spice",
+    "sampler": "benches/sampler_hd.spice",
 }
 
 BITS = range(9, 3, -1)
 SOURCES = [f"{side}{bit}" for side in "pn" for bit in BITS] + ["psub", "pcal", "nsub", "ncal"]
 
-# The thd bench's distortion belongs to a 484 kHz sine. A DC ramp sees none of it.
+# The sampler's distortion belongs to a 484 kHz sine. A DC ramp sees none of it.
 NO_DISTORTION = {"hd2_dbc": -300.0, "hd3_dbc": -300.0, "amplitude_v": 0.9}
 
-# held samples of the thd deck and the sine's cycles in them
+# held samples of the sampler deck and the sine's cycles in them
 THD_SAMPLES = 64
 THD_CYCLES = 31
+
+# conversions of the topnode deck just either side of 0 V, all at the track code
+CHARGE_INPUTS = 4
 
 
 def block_deck(root, name, header, netlist):
@@ -60,8 +65,9 @@ def parameters(topnode, taps, offset, reset, distortion, vref, temp, seed, noise
 
     The SAR decides at balance, where the preamp's charge is the same for every code, so the
     transfers with the preamp parked, as at the sampling edge, divided by the sampler's own gain,
-    refer each unit to the input. The comparator threshold, its noise and the reset step are
-    hold-state voltages on the top plates, as the offset and top_reset benches print them.
+    refer each unit to the input. The comparator threshold, its noise, the reset step and the
+    charge step at 0 V are hold-state voltages on the top plates, as the offset, top_reset and
+    topnode decks print them.
     """
     parked = need(topnode, [f"parked_v{source}" for source in SOURCES], "top-plate node")
     hold = need(topnode, [f"hold_v{source}" for source in SOURCES], "top-plate node")
@@ -93,9 +99,11 @@ def parameters(topnode, taps, offset, reset, distortion, vref, temp, seed, noise
     result |= {f"sub_tap{k}": value for k, value in enumerate([0.0] + sub)}
     result |= {f"cal_tap{k}": value for k, value in enumerate([0.0] + cal)}
 
+    step = charge_step(topnode)
+
     threshold = need(offset, ["offset_mv", "offset_cal_mv", "noise_uv"], "offset")
     injection = need(reset, ["reset_injection_mv"], "top_reset")[0]
-    harmonics = need(distortion, ["hd2_dbc", "hd3_dbc", "amplitude_v"], "thd")
+    harmonics = need(distortion, ["hd2_dbc", "hd3_dbc", "amplitude_v"], "sampler")
     result |= {
         "vref": vref,
         "temp_c": temp,
@@ -111,22 +119,31 @@ def parameters(topnode, taps, offset, reset, distortion, vref, temp, seed, noise
         "threshold_cal": threshold[1] * 1e-3,
         "comparator_noise": threshold[2] * 1e-6,
         "injection": injection * 1e-3,
+        "charge_step": step,
         "seed": seed,
         "noise_on": 1 if noise_on else 0,
     }
     return result
 
 
+def charge_step(topnode):
+    """The step of the nulled top plates from 0 V- to 0 V+, hold-state volts, from the topnode deck."""
+    vin = need(topnode, [f"charge_vin{k}" for k in range(1, CHARGE_INPUTS + 1)], "top-plate node")
+    vdiff = need(topnode, [f"charge_vdiff{k}" for k in range(1, CHARGE_INPUTS + 1)], "top-plate node")
+    return float(charge.fit_step(np.array(vin), np.full(CHARGE_INPUTS, charge.MID_CODE),
+                                 np.array(vdiff))["step_v"])
+
+
 def block_parameters(folder, root, header, netlist, vref, seed, distortion=NO_DISTORTION,
                      noise_on=True):
     """Run the block decks that the model needs at this corner and seed; returns its parameters.
 
-    distortion None runs the thd deck too and takes the sampler's harmonics from its held samples.
+    distortion None runs the sampler deck too and takes the harmonics from its held samples.
     """
-    names = ["topnode", "taps", "offset", "reset"] + (["thd"] if distortion is None else [])
+    names = ["topnode", "taps", "offset", "reset"] + (["sampler"] if distortion is None else [])
     blocks = {name: run_block(folder, root, name, header, netlist) for name in names}
     if distortion is None:
-        held = os.path.join(blocks["thd"][1], "held.txt")
+        held = os.path.join(blocks["sampler"][1], "held.txt")
         distortion = thd.distortion(thd.read_samples(held, THD_SAMPLES), THD_CYCLES)
     return parameters(blocks["topnode"][0], blocks["taps"][0], blocks["offset"][0],
                       blocks["reset"][0], distortion, vref, corner_temp(), seed, noise_on)

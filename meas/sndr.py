@@ -81,6 +81,7 @@ def main():
     for name in ("hd2_dbc", "hd3_dbc"):
         print(f"sampler_{name} = {params[name]:.2f}")
     print(f"threshold_mv = {params['threshold'] * 1e3:.4f}")
+    print(f"charge_step_lsb = {params['charge_step'] / (params['hold_gain'] * lsb):.4f}")
     print(f"comparator_noise_uv = {params['comparator_noise'] * 1e6:.1f}")
     print(f"tau_ns = {params['tau_ns']:.4f}")
     print(f"ktc_noise_uv = {np.sqrt(2 * 1.380649e-23 * (params['temp_c'] + 273.15) / params['sampled_cap']) * 1e6:.1f}")

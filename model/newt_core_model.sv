@@ -1,7 +1,8 @@
 // NEWT analog core in real numbers, for the sequencer to drive in place of the transistors.
-// The sampler holds the input with its tracking delay, harmonics and kT/C noise. The two arrays
-// are one differential top plate that follows the bottom plates through each unit's measured
-// transfer, and the comparator decides on that voltage against its threshold with its noise.
+// The sampler holds the input with its tracking delay, harmonics, kT/C noise and the step of
+// charge between inputs either side of 0 V. The two arrays are one differential top plate that
+// follows the bottom plates through each unit's measured transfer, and the comparator decides on
+// that voltage against its threshold with its noise.
 // The benches load every parameter from a file that they write from their block simulations,
 // and the logic testbench sets them itself.
 `timescale 1ns / 1ps
@@ -21,7 +22,6 @@ module newt_core_model (
 );
 
   localparam real BOLTZMANN = 1.380649e-23;
-  localparam logic [5:0] TRACK_DAC = 6'b100000;
   localparam int CAL_MID = 32;
 
   // transfers from each bottom plate to the differential top plate, input referred
@@ -45,6 +45,7 @@ module newt_core_model (
   real threshold_cal;    // the same at 1.0 V, where calibration resets the top plates
   real comparator_noise; // rms, hold-state V
   real injection;        // differential step at the reset release, hold-state V
+  real charge_step = 0.0; // jump from 0 V- to 0 V+ of the sampled input, hold-state V
   int  seed = 1;
   bit  noise_on = 1'b1;
 
@@ -61,24 +62,33 @@ module newt_core_model (
     return sigma * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
   endfunction
 
-  // bottom plates against the track code
+  // bottom plates against the track code, which has only bit 9 high
+  // The bits are summed term by term because a loop here costs Icarus five times as much, and
+  // the comparator calls this at every decision.
   function automatic real v_dac(input logic [5:0] bits, input logic [3:0] k, input logic [5:0] c);
-    real sum = 0.0;
-    for (int b = 0; b < 6; b++)
-      sum += (p_bit[b] + n_bit[b]) * vref * (real'(bits[b]) - real'(TRACK_DAC[b]));
+    real sum;
+    sum = vref * ((p_bit[5] + n_bit[5]) * (real'(bits[5]) - 1.0)
+                + (p_bit[4] + n_bit[4]) * real'(bits[4])
+                + (p_bit[3] + n_bit[3]) * real'(bits[3])
+                + (p_bit[2] + n_bit[2]) * real'(bits[2])
+                + (p_bit[1] + n_bit[1]) * real'(bits[1])
+                + (p_bit[0] + n_bit[0]) * real'(bits[0]));
     sum += p_sub * (sub_tap[k] - sub_tap[0]) - n_sub * (sub_tap[16 - k] - sub_tap[16]);
     sum += p_cal * (cal_tap[c] - cal_tap[CAL_MID]) - n_cal * (cal_tap[64 - c] - cal_tap[CAL_MID]);
     return sum;
   endfunction
 
   // sampler: x = v(t) - tau dv/dt, from the last update of the input,
-  // held = x + a2 x^2 - a3 x^3 + offset + kT/C
-  // HD2 and HD3 enter by magnitude, because the thd bench gives no sign; a3 compresses.
+  // held = x + a2 x^2 - a3 x^3 + offset + sign(x) step / 2 + kT/C
+  // HD2 and HD3 enter by magnitude, because the sampler deck gives no sign; a3 compresses.
+  // The charge step is measured on the top plates in hold, so it is referred back through g.
   function automatic real sampled(input real v, input real slope, input real age);
     real a2 = 2.0 * 10.0 ** (hd2_dbc / 20.0) / hd_amplitude;
     real a3 = 4.0 * 10.0 ** (hd3_dbc / 20.0) / (hd_amplitude * hd_amplitude);
     real x = v + slope * (age - tau);
+    real sign = (x > 0.0) ? 1.0 : (x < 0.0) ? -1.0 : 0.0;
     return x + a2 * x * x - a3 * x * x * x + sample_offset
+           + sign * charge_step / (2.0 * hold_gain)
            + gaussian($sqrt(2.0 * BOLTZMANN * kelvin() / sampled_cap));
   endfunction
 
@@ -140,6 +150,7 @@ module newt_core_model (
     else if (name == "threshold_cal") threshold_cal = value;
     else if (name == "comparator_noise") comparator_noise = value;
     else if (name == "injection") injection = value;
+    else if (name == "charge_step") charge_step = value;
     else if (name == "seed") seed = int'(value);
     else if (name == "noise_on") noise_on = value != 0.0;
     else $fatal(1, "model: unknown parameter %s", name);
@@ -159,8 +170,8 @@ module newt_core_model (
       set(name, value);
     end
     $fclose(fd);
-    if (loaded.size() != 6 + 6 + 17 + 65 + 20)
-      $fatal(1, "model: %s sets %0d of %0d parameters", path, loaded.size(), 6 + 6 + 17 + 65 + 20);
+    if (loaded.size() != 6 + 6 + 17 + 65 + 21)
+      $fatal(1, "model: %s sets %0d of %0d parameters", path, loaded.size(), 6 + 6 + 17 + 65 + 21);
     if (hold_gain <= 0.0 || sampled_cap <= 0.0 || hold_cap <= 0.0 || hd_amplitude <= 0.0)
       $fatal(1, "model: a gain, capacitance or amplitude in %s is not positive", path);
   endtask

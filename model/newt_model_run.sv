@@ -52,23 +52,27 @@ module newt_model_run;
   // Null codes are on the cal bus in the last clock of each direction. The model's top plate
   // there places the balance between codes, and the margin is the distance of the nearest
   // balance from the ends of the calDAC.
+  // The watch sleeps outside calibrations, because a wake-up at every clock of the ramps costs
+  // as much as the comparator.
   realtime busy_since = 0.0;
   real     null_margin = 63.0;
 
-  always @(posedge cal_busy) begin
-    busy_since = $realtime;
-    null_margin = 63.0;
-  end
-
-  always @(posedge clk) if (cal_busy) begin
+  always begin
     int  n;
     real balance;
-    n = int'($floor(($realtime - busy_since) / PERIOD));
-    if (n < 640 && n % 10 == 9) begin
-      #1;
-      balance = real'(cal) - (core.top_plate() - core.threshold_cal) / core.cal_step(cal);
-      if (balance < null_margin) null_margin = balance;
-      if (63.0 - balance < null_margin) null_margin = 63.0 - balance;
+    @(posedge cal_busy);
+    busy_since = $realtime;
+    null_margin = 63.0;
+    @(posedge clk);
+    while (cal_busy) begin
+      n = int'($floor(($realtime - busy_since) / PERIOD));
+      if (n < 640 && n % 10 == 9) begin
+        #1;
+        balance = real'(cal) - (core.top_plate() - core.threshold_cal) / core.cal_step(cal);
+        if (balance < null_margin) null_margin = balance;
+        if (63.0 - balance < null_margin) null_margin = 63.0 - balance;
+      end
+      @(posedge clk);
     end
   end
 
@@ -105,18 +109,17 @@ module newt_model_run;
     $fclose(fd);
   endtask
 
-  // a sine updated every 2 ns; the model extrapolates from the last update to its sampling edge
+  // The sine is set at every falling clock edge of the track phase. samp falls on one of them,
+  // after this has run, so the model samples it with no extrapolation but its tracking delay.
   real amplitude = 0.0;
   real frequency = 0.0;  // GHz
   bit  sine_on = 1'b0;
 
-  always begin
-    wait (sine_on);
+  always @(negedge clk) if (sine_on && samp) begin
     vin_time  = $realtime;
     vin       = amplitude * $sin(2.0 * 3.14159265358979 * frequency * vin_time);
     vin_slope = amplitude * 2.0 * 3.14159265358979 * frequency
                 * $cos(2.0 * 3.14159265358979 * frequency * vin_time);
-    #2;
   end
 
   task automatic record(input int count, input string path);

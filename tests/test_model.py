@@ -1,13 +1,23 @@
+import numpy as np
 import pytest
 
 from meas import convert, model
 
 ETA = 0.96
+CHARGE_VIN = [-0.001399, -0.0004664, 0.0004664, 0.001399]
 
 
-def ideal_blocks(hold_gain=0.94):
+def charge_nulls(topnode, gain, step):
+    """The topnode deck's nulls just either side of 0 V: top plates step/2 higher for a positive input."""
+    for index, vin in enumerate(CHARGE_VIN, 1):
+        topnode[f"charge_vin{index}"] = vin
+        topnode[f"charge_vdiff{index}"] = gain * vin + 2e-5 + step * np.sign(vin) / 2
+
+
+def ideal_blocks(hold_gain=0.94, step=0.0):
     topnode = {"parked_node_cap": 1.4e-12, "hold_node_cap": 1.5e-12, "tau_ns": 0.27,
                "sample_gain": 1.0, "sample_offset_mv": 0.0}
+    charge_nulls(topnode, 0.94, step)
     for source in model.SOURCES:
         name = source[1:]
         units = 1 if name in ("sub", "cal") else 1 << (int(name) - 4)
@@ -72,7 +82,7 @@ def test_parameter_file_has_every_name_once(tmp_path):
     path = tmp_path / "model.params"
     model.write_parameters(path, params)
     names = [line.split()[0] for line in path.read_text().splitlines()]
-    assert len(names) == len(set(names)) == 6 + 6 + 17 + 65 + 20
+    assert len(names) == len(set(names)) == 6 + 6 + 17 + 65 + 21
 
 
 def test_mismatch_seed_follows_the_switch(tmp_path):
@@ -144,6 +154,40 @@ def test_a_bit9_error_moves_codes_and_its_term_corrects_them(tmp_path):
     # an offset that calibration leaves.
     corrected = model_codes(tmp_path, params, inputs, terms=(0, 0, 0, 8))
     assert [code - 2 for code in ideal] == corrected
+
+
+def test_charge_step_comes_from_the_nulls_either_side_of_zero():
+    for step in (3e-4, -3e-4):
+        params = parameters(*ideal_blocks(step=step))
+        assert params["charge_step"] == pytest.approx(step, rel=1e-6)
+    assert parameters(*ideal_blocks())["charge_step"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_missing_or_garbled_charge_nulls_fail():
+    topnode, taps, offset, reset = ideal_blocks()
+    del topnode["charge_vdiff3"]
+    with pytest.raises(ValueError):
+        parameters(topnode, taps, offset, reset)
+    topnode, taps, offset, reset = ideal_blocks()
+    topnode["charge_vin2"] = 0.0015       # three inputs on one side
+    with pytest.raises(ValueError):
+        parameters(topnode, taps, offset, reset)
+
+
+def test_a_positive_step_moves_codes_as_the_transistor_nulls_do(tmp_path):
+    # On transistors the SAR stops where the nulled top plates cross zero. Top plates that sit
+    # higher for a positive input take a lower D there, so a higher output code, and a lower
+    # code for a negative input. The model must move its codes the same way.
+    hold_gain = 0.94
+    base = quiet(parameters(*ideal_blocks(hold_gain)))
+    lsb = model.lsb_volts(base)
+    stepped = quiet(parameters(*ideal_blocks(hold_gain, step=1.0 * hold_gain * lsb)))
+    assert stepped["charge_step"] > 0
+    # a step of 1 LSB moves each side by half an LSB: 0.7 LSB crosses a code edge, 0.3 does not
+    inputs = [-0.7 * lsb, 0.7 * lsb, 5.7 * lsb, -0.3 * lsb, 0.3 * lsb]
+    before = model_codes(tmp_path, base, inputs)
+    after = model_codes(tmp_path, stepped, inputs)
+    assert [code - other for code, other in zip(after, before)] == [-1, 1, 1, 0, 0]
 
 
 def test_the_sampler_gain_divides_the_transfers():
