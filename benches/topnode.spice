@@ -18,9 +18,9 @@ RHOST HOST IBIAS 10Meg
 * The transient steps it to +0.2 V differential with a 20 ps edge at 60 ns and to -0.2 V at 150 ns,
 * then holds -0.75, -0.25, +0.25 and +0.75 LSB for one conversion each from 250 ns.
 VINP INP_SRC 0 dc 0.9 pwl(0 0.9 60n 0.9 60.02n 1.0 150n 1.0 150.02n 0.8 250n 0.8 250.02n 0.8993005
-+ 850n 0.8993005 850.02n 0.8997668 1450n 0.8997668 1450.02n 0.9002332 2050n 0.9002332 2050.02n 0.9006995)
++ 650n 0.8993005 650.02n 0.8997668 1050n 0.8997668 1050.02n 0.9002332 1450n 0.9002332 1450.02n 0.9006995)
 VINN INN_SRC 0 dc 0.9 pwl(0 0.9 60n 0.9 60.02n 0.8 150n 0.8 150.02n 1.0 250n 1.0 250.02n 0.9006995
-+ 850n 0.9006995 850.02n 0.9002332 1450n 0.9002332 1450.02n 0.8997668 2050n 0.8997668 2050.02n 0.8993005)
++ 650n 0.9006995 650.02n 0.9002332 1050n 0.9002332 1050.02n 0.8997668 1450n 0.8997668 1450.02n 0.8993005)
 RINP INP_SRC VINP 50
 RINN INN_SRC VINN 50
 
@@ -76,13 +76,13 @@ CWNBIAS NBIAS 0 10f
 * The preamp's SAMP is referred to the logic supply, so that the control block can park it
 * without knowing the corner's supply. In the transient the sampler tracks from 10 ns, holds
 * from 90 ns, tracks from 140 ns and holds from 190 ns, the preamp parked. From 250 ns come four
-* conversions of 600 ns, each with 312.5 ns of track, in which the preamp's SAMP follows the
+* conversions of 400 ns, each with 312.5 ns of track, in which the preamp's SAMP follows the
 * sampler's as in the core.
 VSAMPIN SAMPIN 0 dc 0 pwl(0 0 10n 0 10.5n {vdd} 90n {vdd} 90.5n 0 140n 0 140.5n {vdd} 190n {vdd} 190.5n 0
-+ 260n 0 260.5n {vdd} 572.5n {vdd} 573n 0 860n 0 860.5n {vdd} 1172.5n {vdd} 1173n 0
-+ 1460n 0 1460.5n {vdd} 1772.5n {vdd} 1773n 0 2060n 0 2060.5n {vdd} 2372.5n {vdd} 2373n 0)
-VPREIN PREIN VDDD dc {-vdd} pwl(0 0 572.5n 0 573n {-vdd} 860n {-vdd} 860.5n 0 1172.5n 0 1173n {-vdd}
-+ 1460n {-vdd} 1460.5n 0 1772.5n 0 1773n {-vdd} 2060n {-vdd} 2060.5n 0 2372.5n 0 2373n {-vdd})
++ 260n 0 260.5n {vdd} 572.5n {vdd} 573n 0 660n 0 660.5n {vdd} 972.5n {vdd} 973n 0
++ 1060n 0 1060.5n {vdd} 1372.5n {vdd} 1373n 0 1460n 0 1460.5n {vdd} 1772.5n {vdd} 1773n 0)
+VPREIN PREIN VDDD dc {-vdd} pwl(0 0 572.5n 0 573n {-vdd} 660n {-vdd} 660.5n 0 972.5n 0 973n {-vdd}
++ 1060n {-vdd} 1060.5n 0 1372.5n 0 1373n {-vdd} 1460n {-vdd} 1460.5n 0 1772.5n 0 1773n {-vdd})
 VRSTIN RSTIN 0 0
 VLATIN LATIN 0 0
 VPDIN PDIN 0 0
@@ -123,13 +123,14 @@ end
 * parked, because turned on at 0.2 V it would load the top plates with its large-signal
 * capacitance, which plays no part at balance. The DC feeds are lifted for the transient,
 * because their 14 us time constant would bleed the held voltage.
-* The four conversions after it read the top plates 267 ns after each sampling edge, with the
+* The four conversions after it read the top plates 67.5 ns after each sampling edge, with the
 * preamp turned on as in conversion and the bottom plates at the track code, for the step of
-* charge between inputs just either side of 0 V.
+* charge between inputs just either side of 0 V. Reads 267.5 ns after the edge, and conversions
+* of 600 ns, gave the same voltages within 0.01 uV at tt, mismatch seed 1.
 alter rcmp = 1e15
 alter rcmn = 1e15
 save v(topp) v(topn)
-tran 0.1n 2650n 0 2n
+tran 0.1n 1850n 0 2n
 let vdiff = v(topp) - v(topn)
 meas tran settled find vdiff at=89n
 let target = 0.632 * settled
@@ -143,10 +144,10 @@ echo "tau_ns = $&tau"
 echo "track_step_v = $&settled"
 echo "sample_gain = $&gain"
 echo "sample_offset_mv = $&sample_offset"
-meas tran charge_vdiff1 find vdiff at=840n
-meas tran charge_vdiff2 find vdiff at=1440n
-meas tran charge_vdiff3 find vdiff at=2040n
-meas tran charge_vdiff4 find vdiff at=2640n
+meas tran charge_vdiff1 find vdiff at=640n
+meas tran charge_vdiff2 find vdiff at=1040n
+meas tran charge_vdiff3 find vdiff at=1440n
+meas tran charge_vdiff4 find vdiff at=1840n
 echo "charge_vin1 = -0.001399"
 echo "charge_vin2 = -0.0004664"
 echo "charge_vin3 = 0.0004664"
