@@ -15,7 +15,7 @@ BLOCK_DECKS = {
     "taps": "benches/taps.spice",
     "offset": "benches/offset.spice",
     "reset": "benches/top_reset.spice",
-    "sampler": "benches/sampler_hd.spice",
+    "thd": "benches/thd.spice",
 }
 
 BITS = range(9, 3, -1)
@@ -24,7 +24,7 @@ SOURCES = [f"{side}{bit}" for side in "pn" for bit in BITS] + ["psub", "pcal", "
 # The sampler's distortion belongs to a 484 kHz sine. A DC ramp sees none of it.
 NO_DISTORTION = {"hd2_dbc": -300.0, "hd3_dbc": -300.0, "amplitude_v": 0.9}
 
-# held samples of the sampler deck and the sine's cycles in them
+# held samples of the thd deck and the sine's cycles in them
 THD_SAMPLES = 64
 THD_CYCLES = 31
 
@@ -103,7 +103,7 @@ def parameters(topnode, taps, offset, reset, distortion, vref, temp, seed, noise
 
     threshold = need(offset, ["offset_mv", "offset_cal_mv", "noise_uv"], "offset")
     injection = need(reset, ["reset_injection_mv"], "top_reset")[0]
-    harmonics = need(distortion, ["hd2_dbc", "hd3_dbc", "amplitude_v"], "sampler")
+    harmonics = need(distortion, ["hd2_dbc", "hd3_dbc", "amplitude_v"], "thd")
     result |= {
         "vref": vref,
         "temp_c": temp,
@@ -138,12 +138,13 @@ def block_parameters(folder, root, header, netlist, vref, seed, distortion=NO_DI
                      noise_on=True):
     """Run the block decks that the model needs at this corner and seed; returns its parameters.
 
-    distortion None runs the sampler deck too and takes the harmonics from its held samples.
+    distortion None runs the thd deck too and takes the sampler's harmonics from its held samples,
+    with the drivers and strings that hold the bottom plates, as in the converter.
     """
-    names = ["topnode", "taps", "offset", "reset"] + (["sampler"] if distortion is None else [])
+    names = ["topnode", "taps", "offset", "reset"] + (["thd"] if distortion is None else [])
     blocks = {name: run_block(folder, root, name, header, netlist) for name in names}
     if distortion is None:
-        held = os.path.join(blocks["sampler"][1], "held.txt")
+        held = os.path.join(blocks["thd"][1], "held.txt")
         distortion = thd.distortion(thd.read_samples(held, THD_SAMPLES), THD_CYCLES)
     return parameters(blocks["topnode"][0], blocks["taps"][0], blocks["offset"][0],
                       blocks["reset"][0], distortion, vref, corner_temp(), seed, noise_on)
