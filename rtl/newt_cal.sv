@@ -27,8 +27,8 @@ module newt_cal (
   // move on falling edges, the latch decides in the high half, and each direction takes 10 clocks:
   //
   //   clock in direction  rst_top  array       cal[5:0]              latch
-  //   0, 1                high     from state  32                    off
-  //   2                   low      from state  32                    off
+  //   0, 1                high     from state  28 (AB) or 36 (BA)    off
+  //   2                   low      from state  28 (AB) or 36 (BA)    off
   //   3 to 8              low      to state    trial of bit 5 to 0   decides
   //   9                   low      to state    null code             off
   //
@@ -41,14 +41,21 @@ module newt_cal (
   //   state A: bit k high, bits below k low, SUB 0
   //   state B: bit k low, bits 4 to k-1 high, SUB 15
   //
+  // After a reset at code c_r the search lands at c_r - 4 (D_to - D_from) + o, where o is the
+  // offset and reset injection in codes. State B lies 1 LSB below state A, because the SUB unit
+  // stops at 15/16, so we reset at 28 for AB and at 36 for BA and both nulls sit at 32 + o. The
+  // calDAC steps to 32 on the edge that switches the array, inside the first trial's settling.
+  //
   // The engine's clock is enabled from busy, so its first edge is edge 1. Edge 0 sets busy and
   // rst_top, which run on the free clock, and the engine waits in the state of clock 0 (bit 9's
-  // state A, calDAC at 32) whenever it is idle.
+  // state A, calDAC at 28) whenever it is idle.
   localparam logic [3:0] PHASE_RELEASE = 4'd2;
   localparam logic [3:0] PHASE_FIRST   = 4'd3;
   localparam logic [3:0] PHASE_LAST    = 4'd8;
   localparam logic [3:0] PHASE_NULL    = 4'd9;
   localparam logic [5:0] CAL_MID       = 6'd32;
+  localparam logic [5:0] CAL_RESET_AB  = 6'd28;
+  localparam logic [5:0] CAL_RESET_BA  = 6'd36;
   localparam logic [9:0] STATE_FIRST   = 10'd512;
   localparam logic [1:0] WAIT_LAST     = 2'd2;
 
@@ -82,9 +89,10 @@ module newt_cal (
   assign trial    = 6'b100000 >> (phase - PHASE_FIRST);
   assign cal_next = (cal & ~trial) | (comp ? 6'b0 : trial) | (trial >> 1);
 
-  // Terms from the sums. Each d_k = sum - 64 (sixteenths of a quarter LSB) is rounded half up to a
-  // quarter LSB on its own, and the recursion e_k = round(d_k) + e_6 + ... + e_(k-1) runs on the
-  // rounded values. Every carry of bits 6 to 9 then holds at most 1/8 LSB of rounding.
+  // Terms from the sums. The reset codes already take out the 1 LSB by which state B falls short,
+  // so each sum is d_k in sixteenths of a quarter LSB. Each d_k is rounded half up to a quarter
+  // LSB on its own, and the recursion e_k = round(d_k) + e_6 + ... + e_(k-1) runs on the rounded
+  // values. Every carry of bits 6 to 9 then holds at most 1/8 LSB of rounding.
   logic signed [14:0] difference [4];
   logic signed [14:0] total [4];
   logic signed [14:0] below;
@@ -94,7 +102,7 @@ module newt_cal (
   always_comb begin
     below = '0;
     for (int k = 0; k < 4; k++) begin
-      difference[k] = (15'(sum[k]) - 15'sd64 + 15'sd8) >>> 4;
+      difference[k] = (15'(sum[k]) + 15'sd8) >>> 4;
       total[k]      = difference[k] + below;
       below         = below + total[k];
     end
@@ -154,14 +162,14 @@ module newt_cal (
       wait_count <= '0;
       latch_en   <= 1'b0;
       array      <= STATE_FIRST;
-      cal        <= CAL_MID;
+      cal        <= CAL_RESET_AB;
       for (int k = 0; k < 4; k++) sum[k] <= '0;
     end else if (stop) begin
       running  <= 1'b0;
       waiting  <= 1'b0;
       latch_en <= 1'b0;
       array    <= STATE_FIRST;
-      cal      <= CAL_MID;
+      cal      <= CAL_RESET_AB;
     end else if (!running) begin
       // edge 1: the first reset carries on in bit 9's state A
       running   <= 1'b1;
@@ -178,6 +186,7 @@ module newt_cal (
 
       if (phase == PHASE_FIRST - 4'd1) begin
         array    <= direction ? state_a : state_b;
+        cal      <= CAL_MID;
         latch_en <= 1'b1;
       end
 
@@ -188,7 +197,7 @@ module newt_cal (
         sum[index] <= direction ? sum[index] - $signed({5'b0, cal})
                                 : sum[index] + $signed({5'b0, cal});
         phase      <= '0;
-        cal        <= CAL_MID;
+        cal        <= direction ? CAL_RESET_AB : CAL_RESET_BA;
         direction  <= ~direction;
         slot       <= slot_next;
         if (direction && slot == 2'd3) round <= round + 3'd1;

@@ -6,6 +6,8 @@ module newt_seq_tb;
   localparam real PERIOD = 62.5;
   localparam int  WATCHDOG_CYCLES = 500000;
   localparam int  CAL_CLOCKS = 643;
+  localparam int  RESET_AB = 28;  // calDAC through the reset of an AB direction
+  localparam int  RESET_BA = 36;
 
   // ideal core
   localparam real VREF = 1.0;
@@ -227,11 +229,18 @@ module newt_seq_tb;
     return (weight_of(10'd1 << k) - real'(1 << (k - 6)) * reference) / cal_step();
   endfunction
 
-  // the null that the model puts on the calDAC for a reset in one state and a switch to the other
-  function automatic real ideal_null(input logic [9:0] from, input logic [9:0] to);
+  // the null that the model puts on the calDAC for a reset in one state at code reset_code and
+  // a switch to the other
+  function automatic real ideal_null(input logic [9:0] from, input logic [9:0] to,
+                                     input int reset_code);
     real balance = (core.injection - core.threshold_cal) / core.hold_gain + weight_of(to)
                    - weight_of(from);
-    return 32.0 - balance / cal_step();
+    return real'(reset_code) - balance / cal_step();
+  endfunction
+
+  // where both nulls of an ideal array sit: 32 plus offset and reset injection
+  function automatic real null_centre();
+    return 32.0 - (core.injection - core.threshold_cal) / core.hold_gain / cal_step();
   endfunction
 
   // calibration schedule, checked clock by clock in the next calibration once schedule_armed is set
@@ -240,12 +249,40 @@ module newt_seq_tb;
   bit      schedule_on = 1'b0;
   int      schedule_errors = 0;
   int      null_errors = 0;
-  int      nulls [64];
 
   always @(posedge cal_busy) begin
     cal_edge0 = $realtime;
     schedule_on = schedule_armed;
   end
+
+  // null codes of the latest calibration, from the cal bus in the last clock of each direction
+  int nulls [64];
+
+  always @(posedge clk) if (cal_busy) begin
+    int n;
+    n = int'($floor(($realtime - cal_edge0) / PERIOD));
+    #1;
+    if (n < 640 && n % 10 == 9) nulls[n / 10] = cal;
+  end
+
+  // Terms from the 64 nulls of a calibration, each d_k rounded half up and the recursion on
+  // rounded values. Each AB null is taken shift codes higher and each BA null shift codes lower,
+  // and d_k = sum - reference, so (0, 0) is the engine's arithmetic and (4, 64) the one that went
+  // with a calDAC at 32 through the reset.
+  function automatic logic [3:0][7:0] terms_from_nulls(input int shift, input int reference);
+    int below, sum, term_k;
+    logic [3:0][7:0] value;
+    below = 0;
+    for (int k = 0; k < 4; k++) begin
+      sum = 0;
+      for (int r = 0; r < 8; r++)
+        sum += nulls[8 * r + 2 * (3 - k)] + shift - (nulls[8 * r + 2 * (3 - k) + 1] - shift);
+      term_k = int'($floor(real'(sum - reference + 8) / 16.0)) + below;
+      below += term_k;
+      value[k] = 8'(term_k);
+    end
+    return value;
+  endfunction
 
   // the calDAC code of the last clock of each calibration
   logic [5:0] last_null = '0;
@@ -253,7 +290,7 @@ module newt_seq_tb;
   always @(posedge clk) if (cal_busy) last_null <= cal;
 
   always @(posedge clk) if (schedule_on) begin
-    int          n, p, direction, slot;
+    int          n, p, direction, slot, reset_code;
     logic [9:0]  state_a, state_b, from, to, word;
     bit          ok;
     n = int'($floor(($realtime - cal_edge0) / PERIOD));
@@ -268,13 +305,13 @@ module newt_seq_tb;
       state_b   = state_a - 10'd1;
       from      = direction ? state_b : state_a;
       to        = direction ? state_a : state_b;
+      reset_code = direction ? RESET_BA : RESET_AB;
       ok = cal_busy === 1'b1 && samp === 1'b0 && data_valid === 1'b0 && rst_top === (p < 2)
            && latch === (p >= 3 && p <= 8) && word === (p < 3 ? from : to)
-           && (p > 3 || cal === 6'd32);
+           && (p > 3 || cal === 6'(p < 3 ? reset_code : 32));
       if (p == 9) begin
         real expected;
-        nulls[n / 10] = cal;
-        expected = ideal_null(from, to);
+        expected = ideal_null(from, to, reset_code);
         if (expected > 0.5 && expected < 62.5
             && (real'(cal) < expected - 1.0 - 4.0 * null_noise() / cal_step()
                 || real'(cal) > expected + 4.0 * null_noise() / cal_step())) begin
@@ -436,10 +473,10 @@ module newt_seq_tb;
           $sformatf("%s keeps the old terms (%s)", label, terms_text(found)));
   endtask
 
-  // Every pattern of sixteenths of the four differences d_k = sum - 64, through the engine's own
-  // term logic. The integer parts run from -2 to 2 so that every term fits in 8 bits. The sums
-  // are set in the idle engine, whose clock is off, so they hold until the next calibration
-  // clears them.
+  // Every pattern of sixteenths of the four differences d_k, which are the scratch sums, through
+  // the engine's own term logic. The integer parts run from -2 to 2 so that every term fits in
+  // 8 bits. The sums are set in the idle engine, whose clock is off, so they hold until the next
+  // calibration clears them.
   task automatic rounding_cases();
     // errors in sixteenths of a code (1/64 LSB), integers to keep the loop fast
     int worst_carry [4] = '{0, 0, 0, 0};
@@ -455,7 +492,7 @@ module newt_seq_tb;
     for (int n = 0; n < 65536; n++) begin
       for (int k = 0; k < 4; k++) begin
         d[k] = 16 * ((n * (k + 3)) % 5 - 2) + ((n >> (4 * k)) & 15);
-        dut.engine.sum[k] = 11'(d[k] + 64);
+        dut.engine.sum[k] = 11'(d[k]);
       end
       #1;
       if (dut.engine.overflow !== 1'b0) overflows++;
@@ -524,11 +561,11 @@ module newt_seq_tb;
     x = (low + high) / 2.0;
   endtask
 
-  // Scratch sums 72, 64, 56 and 47 at the end of a calibration, on an array whose exact terms are
+  // Scratch sums 8, 0, -8 and -17 at the end of a calibration, on an array whose exact terms are
   // 8, 8, 8 and 7 sixteenths of a code (bits 6 to 8 at 0.125 LSB, bit 9 at 0.109 LSB). Each term
   // rounded alone would put the 511/512 step 0.48 LSB off.
   task automatic worked_case();
-    int              sums [4] = '{72, 64, 56, 47};
+    int              sums [4] = '{8, 0, -8, -17};
     logic [3:0][7:0] expected = {8'sd3, 8'sd2, 8'sd1, 8'sd1};
     logic [3:0][7:0] found;
     real             edges [3];
@@ -565,6 +602,39 @@ module newt_seq_tb;
     check(step_error <= 0.125, $sformatf("worked case: 511/512 step %.4f LSB off", step_error));
   endtask
 
+  // Both nulls of a noise-free ideal array sit on 32 plus the offset and reset injection, with
+  // up to one code below it from the search's quantisation, for an offset of either sign. The
+  // committed terms must equal those of the arithmetic that went with a calDAC at 32 through the
+  // reset, applied to the same nulls taken 4 codes further out.
+  task automatic centred_nulls_case();
+    real             offsets [2] = '{1.35, -2.1};
+    logic [3:0][7:0] found, former;
+    int              clocks, away;
+    real             centre;
+
+    set_array(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0);
+    set_cal_gain(1.0);
+    set_injection(0.2);
+    set_noise(0.0);
+    foreach (offsets[i]) begin
+      set_offset(offsets[i]);
+      centre = null_centre();
+      calibrate(clocks);
+      read_terms(found);
+      away = 0;
+      foreach (nulls[n]) if (real'(nulls[n]) < centre - 1.0 || real'(nulls[n]) > centre) away++;
+      $display("ideal array, offset %.2f LSB: centre %.2f, first pair of bit 9 %0d and %0d",
+               offsets[i], centre, nulls[0], nulls[1]);
+      check(clocks == CAL_CLOCKS && away == 0,
+            $sformatf("ideal array, offset %.2f LSB: %0d nulls away from %.2f", offsets[i], away,
+                      centre));
+      former = terms_from_nulls(4, 64);
+      check(found == former && found == terms_from_nulls(0, 0) && terms_valid === 1'b1,
+            $sformatf("ideal array, offset %.2f LSB: terms %s, with the former arithmetic %s",
+                      offsets[i], terms_text(found), terms_text(former)));
+    end
+  endtask
+
   task automatic calibration_cases();
     int              clocks, commits, keeps;
     int              abort_at [15] = '{0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 200, 327, 639, 640, 641};
@@ -578,7 +648,7 @@ module newt_seq_tb;
 
     // Array errors, offset, reset injection, calDAC gain and noise. The errors of bits 6 to 9 are
     // about as large as the calDAC allows: their terms add up to 28 of its 32 codes, bit 9 is
-    // 2 LSB off at the mid-scale carry, and with the offset the nearest null is 6 codes from 0.
+    // 2 LSB off at the mid-scale carry, and with the offset the nearest null is 10 codes from 0.
     set_array(-0.08, 0.12, 0.7, 1.1, 1.95, 5.9, 0.1);
     set_cal_gain(1.03);
     set_offset(3.2);
@@ -607,25 +677,14 @@ module newt_seq_tb;
           "a clean calibration commits and sets no flag");
     $display("first pair of bit 9: c_AB %0d, c_BA %0d, r_9 %.1f codes (model %.2f)", nulls[0],
              nulls[1], real'(nulls[0] - nulls[1]) / 2.0,
-             (ideal_null(10'd512, 10'd511) - ideal_null(10'd511, 10'd512)) / 2.0);
+             (ideal_null(10'd512, 10'd511, RESET_AB) - ideal_null(10'd511, 10'd512, RESET_BA))
+             / 2.0);
 
-    // the same arithmetic from the 64 nulls seen on the cal bus: each d_k rounded half up, then
-    // the recursion on rounded values
+    // the same arithmetic from the 64 nulls seen on the cal bus
     read_terms(committed);
-    begin
-      int below, sum, term_k;
-      below = 0;
-      for (int k = 0; k < 4; k++) begin
-        sum = 0;
-        for (int r = 0; r < 8; r++)
-          sum += nulls[8 * r + 2 * (3 - k)] - nulls[8 * r + 2 * (3 - k) + 1];
-        term_k = int'($floor(real'(sum - 64 + 8) / 16.0)) + below;
-        below += term_k;
-        expected[k] = 8'(term_k);
-      end
-      check(committed == expected, $sformatf("terms %s, from the nulls %s", terms_text(committed),
-                                             terms_text(expected)));
-    end
+    expected = terms_from_nulls(0, 0);
+    check(committed == expected, $sformatf("terms %s, from the nulls %s", terms_text(committed),
+                                           terms_text(expected)));
 
     // Terms against the model: half a code of rounding for each rounded difference that a term
     // carries (1, 2, 4 and 8 of them), half a code of null quantisation, and three sigma of noise.
@@ -1020,6 +1079,7 @@ module newt_seq_tb;
 
     rounding_cases();
     worked_case();
+    centred_nulls_case();
     calibration_cases();
     power_down_cases();
 
