@@ -10,10 +10,17 @@ PERIOD = hostvec.PERIOD
 SETUP = hostvec.SETUP
 
 # Engine timing, in clocks after the falling edge that samples a rising cal_start
+RESET_AB_CLOCK = 1
+RESET_BA_CLOCK = 11
 NULL_AB_CLOCK = 9
 NULL_BA_CLOCK = 19
 PAIR_CLOCKS = 20
 CAL_BITS = 6
+
+# The engine holds the calDAC at 28 (AB) or 36 (BA) through the reset, so both nulls of an ideal
+# array sit at 32 plus the offset and r_9 is ideally 0.
+RESET_CODES = (28, 36)
+CAL_MID = 32
 
 INPUTS = (0.88, -0.88)
 COMMON = 0.9
@@ -40,8 +47,14 @@ def null_times(edge):
     return (edge + (NULL_AB_CLOCK + 0.5) * PERIOD, edge + (NULL_BA_CLOCK + 0.5) * PERIOD)
 
 
+def reset_times(edge):
+    """Middle of the last reset clock of each direction of the first pair."""
+    return (edge + (RESET_AB_CLOCK + 0.5) * PERIOD, edge + (RESET_BA_CLOCK + 0.5) * PERIOD)
+
+
 def sequence_and_schedule():
-    """Host pins, input schedule, times of the four nulls and of the abort check, stop time."""
+    """Host pins, input schedule, times of the four nulls, their resets and the abort check, stop
+    time."""
     sequence = hostvec.start(hostvec.HostSequence())
 
     # first conversion of the positive input, then the first pair
@@ -49,6 +62,7 @@ def sequence_and_schedule():
     sequence.run(int(first_code / PERIOD) + 1 - round(sequence.time / PERIOD))
     edge = start_calibration(sequence)
     reads = list(null_times(edge))
+    resets = list(reset_times(edge))
     sequence.run(PAIR_CLOCKS)
 
     # pd aborts the calibration; the input changes while the converter sleeps
@@ -61,30 +75,34 @@ def sequence_and_schedule():
     abort_check = sequence.time
     edge = start_calibration(sequence)
     reads += list(null_times(edge))
+    resets += list(reset_times(edge))
     sequence.run(PAIR_CLOCKS)
     stop_time = sequence.time + PERIOD
 
     schedule = [(0.0, INPUTS[0]), (pd_time + 2 * PERIOD, INPUTS[1])]
     bias = {"bias_off": pd_time, "bias_on": release}
-    return sequence, schedule, reads, abort_check, bias, stop_time
+    return sequence, schedule, reads, resets, abort_check, bias, stop_time
 
 
-def measure_lines(reads, abort_check):
+def measure_lines(reads, resets, abort_check):
     lines = []
     for index, time in enumerate(reads):
         for bit in range(CAL_BITS):
             lines.append(f"meas tran null{index}_c{bit} find v(c{bit}_l) at={time:.6e}")
         lines.append(f"meas tran null{index}_topp find v(xcore.topp) at={time:.6e}")
         lines.append(f"meas tran null{index}_topn find v(xcore.topn) at={time:.6e}")
+    for index, time in enumerate(resets):
+        for bit in range(CAL_BITS):
+            lines.append(f"meas tran reset{index}_c{bit} find v(c{bit}_l) at={time:.6e}")
     lines.append(f"meas tran aborted find v(cabort_a) at={abort_check:.6e}")
     return lines
 
 
-def null_code(values, index, vdd):
-    """The calDAC code on the bus at a read time, from the bridged levels."""
+def bus_code(values, name, vdd):
+    """The calDAC code on the bus at the read called name, from the bridged levels."""
     code = 0
     for bit in range(CAL_BITS):
-        key = f"null{index}_c{bit}"
+        key = f"{name}_c{bit}"
         if key not in values:
             raise ValueError(f"the run printed no {key}")
         level = values[key] / vdd
@@ -94,16 +112,30 @@ def null_code(values, index, vdd):
     return code
 
 
+def null_code(values, index, vdd):
+    return bus_code(values, f"null{index}", vdd)
+
+
+def check_reset_codes(codes):
+    """Fails unless each reset held the code of its direction, which the nulls are read against."""
+    expected = list(RESET_CODES) * 2
+    if list(codes) != expected:
+        raise ValueError(f"calDAC codes through the resets {codes}, {expected} expected")
+
+
 def figures(codes, residues_mv, conversion_codes, aborted):
     """Rows and print-out from the four null codes, AB then BA after each input."""
     if len(codes) != 4:
         raise ValueError(f"{len(codes)} null codes, four expected")
     r9 = [(codes[0] - codes[1]) / 2, (codes[2] - codes[3]) / 2]
+    # a pair's mean less 32 is the offset and reset injection
+    centre = [(codes[0] + codes[1]) / 2 - CAL_MID, (codes[2] + codes[3]) / 2 - CAL_MID]
     margin = min(min(code, 63 - code) for code in codes)
     lines = [f"null_ab_pos = {codes[0]}", f"null_ba_pos = {codes[1]}",
              f"null_ab_neg = {codes[2]}", f"null_ba_neg = {codes[3]}",
              f"r9_pos_qlsb = {r9[0]:.1f}", f"r9_neg_qlsb = {r9[1]:.1f}",
              f"r9_shift_qlsb = {abs(r9[0] - r9[1]):.1f}",
+             f"offset_pos_qlsb = {centre[0]:.1f}", f"offset_neg_qlsb = {centre[1]:.1f}",
              f"null_margin_codes = {margin}",
              f"null_residue_mv = {max(residues_mv, key=abs):.4f}",
              f"code_pos = {conversion_codes[0]}", f"code_neg = {conversion_codes[1]}",
@@ -126,7 +158,7 @@ def main():
     folder, header, netlist, vdd = hostvec.bench_environment("calnull", "VDD")
     root = os.getcwd()
 
-    sequence, schedule, reads, abort_check, bias, stop_time = sequence_and_schedule()
+    sequence, schedule, reads, resets, abort_check, bias, stop_time = sequence_and_schedule()
     vectors = os.path.join(folder, "calnull_host.vec")
     with open(vectors, "w", encoding="utf-8") as handle:
         handle.write(sequence.vectors())
@@ -135,11 +167,12 @@ def main():
     with open(path, "w", encoding="utf-8") as handle:
         handle.write(convert.whole_deck("NEWT calibration nulls after conversions near full scale", header,
                                 netlist, harness, vectors, stop_time, schedule, COMMON, bias,
-                                FLAG_BRIDGE, measure_lines(reads, abort_check), NULL_SAVES))
+                                FLAG_BRIDGE, measure_lines(reads, resets, abort_check), NULL_SAVES))
     log = os.path.join(folder, "calnull.log")
     try:
         hostvec.run_ngspice(folder, "calnull.spice", log)
         values = weights.read_printed(log)
+        check_reset_codes([bus_code(values, f"reset{index}", vdd) for index in range(4)])
         codes = [null_code(values, index, vdd) for index in range(4)]
         residues = [(values[f"null{index}_topp"] - values[f"null{index}_topn"]) * 1e3
                     for index in range(4)]

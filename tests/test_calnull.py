@@ -6,8 +6,8 @@ PERIOD = calnull.PERIOD
 VDD = 1.62
 
 
-def bus(index, code, vdd=VDD):
-    return {f"null{index}_c{bit}": vdd * (code >> bit & 1) for bit in range(6)}
+def bus(index, code, vdd=VDD, name="null"):
+    return {f"{name}{index}_c{bit}": vdd * (code >> bit & 1) for bit in range(6)}
 
 
 def lines_of(lines):
@@ -34,20 +34,51 @@ def test_missing_bit_fails():
         calnull.null_code(values, 0, VDD)
 
 
+def test_reset_codes_read_off_the_bus():
+    values = bus(0, 28, name="reset") | bus(1, 36, name="reset")
+    assert calnull.bus_code(values, "reset0", VDD) == 28
+    assert calnull.bus_code(values, "reset1", VDD) == 36
+    del values["reset1_c2"]
+    with pytest.raises(ValueError):
+        calnull.bus_code(values, "reset1", VDD)
+
+
+def test_reset_codes_of_each_direction():
+    calnull.check_reset_codes([28, 36, 28, 36])
+    for codes in ([32, 32, 32, 32], [36, 28, 36, 28], [28, 36, 28, 32], [28, 36, 28]):
+        with pytest.raises(ValueError):
+            calnull.check_reset_codes(codes)
+
+
 def test_pair_figures():
-    # c_AB 36 and c_BA 28 give r_9 = 4 quarter LSB, an ideal bit 9
-    figures = lines_of(calnull.figures([36, 28, 37, 28], [0.1, -0.2, 0.05, 0.0], [988, 36], True))
-    assert float(figures["r9_pos_qlsb"]) == 4.0
-    assert float(figures["r9_neg_qlsb"]) == 4.5
-    assert float(figures["r9_shift_qlsb"]) == 0.5
+    # c_AB 34 and c_BA 29 give r_9 = 2.5 quarter LSB against an ideal 0, centred 0.5 below 32
+    figures = lines_of(calnull.figures([34, 29, 37, 30], [0.1, -0.2, 0.05, 0.0], [988, 36], True))
+    assert float(figures["r9_pos_qlsb"]) == 2.5
+    assert float(figures["r9_neg_qlsb"]) == 3.5
+    assert float(figures["r9_shift_qlsb"]) == 1.0
+    assert float(figures["offset_pos_qlsb"]) == -0.5
+    assert float(figures["offset_neg_qlsb"]) == 1.5
     assert int(figures["null_margin_codes"]) == 26
     assert float(figures["null_residue_mv"]) == -0.2
     assert figures["aborted_by_pd"] == "1"
 
 
+def test_ideal_pair_reads_zero():
+    figures = lines_of(calnull.figures([32, 32, 32, 32], [0.0] * 4, [988, 36], False))
+    assert float(figures["r9_pos_qlsb"]) == 0.0
+    assert float(figures["offset_pos_qlsb"]) == 0.0
+    assert int(figures["null_margin_codes"]) == 31
+    assert figures["aborted_by_pd"] == "0"
+
+
 def test_swapped_pair_changes_sign():
-    figures = lines_of(calnull.figures([28, 36, 28, 36], [0.0] * 4, [988, 36], True))
-    assert float(figures["r9_pos_qlsb"]) == -4.0
+    low = lines_of(calnull.figures([30, 33, 26, 31], [0.0] * 4, [988, 36], True))
+    high = lines_of(calnull.figures([33, 30, 31, 26], [0.0] * 4, [988, 36], True))
+    assert float(low["r9_pos_qlsb"]) == -1.5
+    assert float(high["r9_pos_qlsb"]) == 1.5
+    assert float(low["r9_shift_qlsb"]) == float(high["r9_shift_qlsb"]) == 1.0
+    assert float(low["offset_pos_qlsb"]) == float(high["offset_pos_qlsb"]) == -0.5
+    assert float(low["offset_neg_qlsb"]) == float(high["offset_neg_qlsb"]) == -3.5
 
 
 def test_margin_is_the_worst_code_in_either_order():
@@ -71,9 +102,12 @@ def test_conversion_before_each_pair():
 
 
 def test_schedule_reads_after_each_conversion():
-    _, schedule, reads, abort_check, bias, stop_time = calnull.sequence_and_schedule()
+    _, schedule, reads, resets, abort_check, bias, stop_time = calnull.sequence_and_schedule()
     assert [value for _, value in schedule] == [0.88, -0.88]
     assert reads[1] - reads[0] == pytest.approx(10 * PERIOD)
+    for pair in (0, 2):
+        assert reads[pair] - resets[pair] == pytest.approx(8 * PERIOD)
+        assert resets[pair + 1] - reads[pair] == pytest.approx(2 * PERIOD)
     assert bias["bias_off"] < schedule[1][0] < bias["bias_on"] < abort_check < reads[2]
     assert reads[3] < stop_time
 
