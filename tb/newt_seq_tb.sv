@@ -298,13 +298,13 @@ module newt_seq_tb;
     #1;
     word = {dac, sub};
     if (n < 640) begin
-      p         = n % 10;
-      direction = (n / 10) % 2;
-      slot      = (n / 20) % 4;
-      state_a   = 10'd512 >> slot;
-      state_b   = state_a - 10'd1;
-      from      = direction ? state_b : state_a;
-      to        = direction ? state_a : state_b;
+      p          = n % 10;
+      direction  = (n / 10) % 2;
+      slot       = (n / 20) % 4;
+      state_a    = 10'd512 >> slot;
+      state_b    = state_a - 10'd1;
+      from       = direction ? state_b : state_a;
+      to         = direction ? state_a : state_b;
       reset_code = direction ? RESET_BA : RESET_AB;
       ok = cal_busy === 1'b1 && samp === 1'b0 && data_valid === 1'b0 && rst_top === (p < 2)
            && latch === (p >= 3 && p <= 8) && word === (p < 3 ? from : to)
