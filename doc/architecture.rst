@@ -96,17 +96,36 @@ B        bit k low, bits 4 to k-1 high, SUB 15
 =======  ==============================================
 
 A reset in A and a null in B gives c_AB, the opposite gives c_BA, and r_k = (c_AB - c_BA)/2 is
-free of comparator offset and reset injection. An ideal array gives r_k = 4, because the SUB unit
-reaches only 15/16 of a unit. The engine runs eight rounds, each with one pair of bit 9, 8, 7 and
-6 in that order, and sums the pairs in scratch registers. At the end it computes
-e_6 = r_6 - 4 and e_k = r_k - 4 + e_6 + ... + e_(k-1) at full precision, rounds each term once
-(half up), and loads all four terms and terms_valid on one clock edge.
+free of comparator offset and reset injection. The calDAC stands at 28 through the reset and
+release of an AB direction and at 36 through those of a BA direction, and steps to 32 on the edge
+that switches the array, where the search starts. The 4-code offset between the two references
+takes out the 1 LSB by which state A is heavier than state B (the SUB unit reaches only 15/16 of
+a unit), so both nulls of an ideal array sit on 32 plus the comparator offset and r_k is ideally
+0. With the reference at 32 for both directions, as first built, the two nulls sat 4 codes either
+side of 32 + offset, and about 11 mV of offset at cap low pushed one of them onto a rail.
+
+The engine runs eight rounds, each with one pair of bit 9, 8, 7 and 6 in that order, and sums the
+pairs in scratch registers. Each sum is d_k = r_k summed over eight pairs, in sixteenths of a
+quarter LSB. At the end the engine rounds each d_k to a quarter LSB, half up, and runs the
+recursion on the rounded values:
+
+::
+
+    e_6 = round(d_6),   e_k = round(d_k) + e_6 + ... + e_(k-1)   for k = 7, 8, 9
+
+It then loads all four terms and terms_valid on one clock edge. The carry of bit k in a corrected
+code is e_k - (e_6 + ... + e_(k-1)) = round(d_k), so every carry holds only its own rounding, at
+most 1/8 LSB. Rounding the exact recursion's terms one by one instead lets up to four rounding
+errors add at the 511/512 carry (scratch sums 8, 0, -8 and -17 sixteenths put that step 0.48 LSB
+off). The price is a gain-like error of the terms of up to 7.5 quarter LSB at full scale, which
+INL absorbs. The logic testbench checks every one of the 65,536 sixteenth patterns through the
+engine's own term logic. meas/weights.py uses the same rule for the terms of the weights run.
 
 =========================  =======  ==========  =====================  =======
 Clock of direction n       rst_top  Array       cal[5:0]               Latch
 =========================  =======  ==========  =====================  =======
-10n, 10n+1                 high     from state  32                     off
-10n+2                      low      from state  32                     off
+10n, 10n+1                 high     from state  28 (AB) or 36 (BA)     off
+10n+2                      low      from state  28 (AB) or 36 (BA)     off
 10n+3 to 10n+8             low      to state    trials, 32 first       decides
 10n+9                      low      to state    null code              off
 =========================  =======  ==========  =====================  =======
@@ -126,6 +145,35 @@ rst_n always sets cal_aborted. A null on code 0 or 63, or a term beyond 8 bits, 
 calibration with nothing committed and cal_saturated set. cal_start is taken on a rising edge
 only while no calibration runs and from the fourth falling edge after pd falls or rst_n rises,
 so a cal_start in power-down is ignored. Term writes are ignored while cal_busy is high.
+
+Clock gating
+------------
+
+Most of the sequencer's power went into its clock: converting, the clock tree and the flop
+clock pins took 238 of 254 uW, and with pd high and the host clock running it still drew
+130 uA. The conversion registers, the calibration engine and the term registers therefore each
+sit behind a clock gate (newt_clock_gate, the kit's sky130_fd_sc_hd__dlclkp in synthesis and a
+latch and AND gate in simulation).
+
+==================  =============================================================
+Gated clock         Enabled
+==================  =============================================================
+sequencer           except in power-down, once the synchronised pd has been seen
+                    and no calibration runs
+engine              while a calibration starts or runs, and in reset
+terms               while a host write, a commit or a reset is under way
+==================  =============================================================
+
+pd never drives a gate. It still powers the analog core down asynchronously, but the sequencer
+clock stops only on the falling edge after a flop has seen the synchronised pd with cal_busy
+low, so the engine has aborted and the conversion has parked on clocks that still ran. The gate
+reopens on the edge after the first synchroniser flop falls, and the first code still comes 18
+clocks after pd falls. The two synchronisers, the capture of cal_start, the sticky flags, busy
+and rst_top stay on the free-running clock. The host's term_we, term_sel and term_wdata are
+captured on the free-running clock too, so a term written in power-down lands one clock later,
+and term_rdata and terms_valid follow one clock after the write. A write that lands on a
+sampling edge is forwarded into that conversion. The gates are positive-edge cells in front of
+falling-edge flops, so each enable is a half-cycle path, and no enable depends on comp.
 
 Power-down
 ----------

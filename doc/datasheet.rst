@@ -107,18 +107,20 @@ Calibration sequence
 --------------------
 
 For each of bits 6 to 9 the engine resets both top plates to VREF with the array in state A
-(bit k high, lower bits low, SUB 0), releases the reset, switches to state B (bit k low, bits 4
-to k-1 high, SUB 15) and finds the calDAC code that balances the comparator with a 6-step SAR.
-It then measures B to A. Half the difference of the two codes, r_k, is free of comparator offset
-and reset injection and is 4 for an ideal array. Eight rounds of one pair a bit are summed, and
-at the end
+(bit k high, lower bits low, SUB 0) and the calDAC at 28, releases the reset, switches to state B
+(bit k low, bits 4 to k-1 high, SUB 15) with the calDAC at 32 and finds the code that balances
+the comparator with a 6-step SAR. It then measures B to A with the calDAC at 36 through the
+reset. Half the difference of the two codes, r_k, is free of comparator offset and reset
+injection and is 0 for an ideal array, and both nulls sit on 32 plus the offset. Eight rounds of
+one pair a bit are summed (d_k, kept to a sixteenth of a quarter LSB), and at the end each d_k is
+rounded to a quarter LSB and
 
 ::
 
-    e_6 = r_6 - 4 ,   e_k = r_k - 4 + e_6 + ... + e_(k-1)   for k = 7, 8, 9
+    e_6 = round(d_6) ,   e_k = round(d_k) + e_6 + ... + e_(k-1)   for k = 7, 8, 9
 
-in quarter LSB, each rounded once. In conversion the calDAC code is 32 minus the sum of e_k over
-the calibrated bits that are set.
+in quarter LSB, so the carry of every calibrated bit holds at most 1/8 LSB of rounding. In
+conversion the calDAC code is 32 minus the sum of e_k over the calibrated bits that are set.
 
 Host duties
 -----------

@@ -276,9 +276,10 @@ def weights(steps, vref):
 def terms(balance, step):
     """Terms of bits 6 to 9 in quarter LSB, by the calibration engine's recursion on rounded differences.
 
-    balance: W_k - R_k in LSB; step: the calDAC step in LSB. Each d_k = r_k - 4 is rounded half up
-    on its own, as rtl/newt_cal.sv does, and the recursion adds the rounded values, so the carry of
-    each bit holds only its own rounding.
+    balance: W_k - R_k in LSB; step: the calDAC step in LSB. The balance of an ideal bit is 1 LSB,
+    which the engine's 28 and 36 reset codes take out, so d_k = balance / step - 4. Each d_k is
+    rounded half up on its own, as rtl/newt_cal.sv does, and the recursion adds the rounded values,
+    so the carry of each bit holds only its own rounding.
     """
     rounded = []
     for bit in range(6, 10):
