@@ -328,14 +328,10 @@ the direct bottom-plate drive sound. Its findings, as checked against the model 
      - The sign-dependent charge at the sampling edge (up to the 0.25 LSB budget) is a step at
        mid-scale that the model, which takes the sampler's gain from +-0.2 V only, cannot show.
        It would add to the model's DNL at the mid-scale carry.
-     - Open risk, not taken into the model. The charge bench measures the residue on transistors
-       at every corner, 0.13 LSB worst at ff_hot. That figure also holds the uncalibrated weight
-       errors of the codes at which the bench balances (it rose from 0.034 to 0.11 LSB when the
-       extracted array came in), so it bounds the charge rather than measuring a step. The worst
-       model DNL over 80 seeds is 0.40 LSB, at bit 9's carry at ss_hot, and the whole residue
-       added there would reach 0.53 LSB (CI run of 1628c58). Taking the charge deck into every
-       linearity run would cost about 40 s per seed.
-     - sampling_charge row; convert bench at +-0.1 V (model_error_lsb).
+     - First left as an open risk, then taken into the model with H2 below: the topnode deck
+       measures the step at every model run's corner and seed, and the model carries it.
+     - charge_step and sampling_charge rows; dnl, inl and sndr rows with the step in the
+       model; convert bench at +-0.1 V (model_error_lsb).
    * - M2
      - major
      - The plan allows a comparator offset of up to 12 mV on one part, while the range check runs
@@ -391,3 +387,146 @@ the direct bottom-plate drive sound. Its findings, as checked against the model 
        sign (unit test); the deck is simulated with the extracted array through the netlist of
        the corner.
      - tests/test_model.py.
+
+Review of the converter at sign-off
+-----------------------------------
+
+The converter as signed off, with every row of the specification met, was reviewed by reading
+the sequencer, the calibration engine, the model and its parameter decks, the charge, topnode,
+top_reset, offset and wake decks and the drawn array, and by a few runs: one charge run at
+ff_hot, a routed-flow run with its power analysis in three activities, the kit's KLayout DRC
+deck and a Magic and Netgen LVS of the routed sequencer, and a convert run at ss_cold on eight DC
+inputs that no bench uses. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - major
+     - Each of the four terms was rounded alone to a quarter LSB (half up in the engine, half to
+       even in the weights run), so up to four rounding errors added at the 511/512 carry.
+       Scratch sums 72, 64, 56 and 47 put that step 0.48 LSB off with no noise at all, and the
+       worst model DNL over 80 seeds (0.40 LSB, ss_hot seed 9) sat on that carry.
+     - Fixed (with J1): the engine rounds each d_k and runs the recursion on the rounded values,
+       and meas/weights.py uses the same rule, half up. Every carry then holds at most 1/8 LSB of
+       rounding. ss_hot seed 9 went from 0.398 to 0.101 LSB of DNL and from 0.255 to 0.110 LSB
+       of INL, with the charge step of H2 in the model too (linearity runs of 9 seeds at ss_hot
+       before and after both repairs).
+     - Logic testbench: all 65,536 sixteenth patterns through the engine's term logic (worst
+       carry 0.125 LSB), the worked case, and the planted slip term_rounding_alone, which
+       rounds each exact term alone again and must fail it; unit tests of meas.weights.terms;
+       the DNL yield record over 200 seeds at tt and ss_hot.
+   * - H2
+     - major
+     - The charge bench fitted gain, offset and code together, and the gain soaked up most of a
+       step at 0 V: a synthetic 1 LSB step read 0.42 to 0.47 LSB. The model had no
+       sign-dependent charge at all.
+     - Fixed: the charge deck also nulls four inputs at -0.75, -0.25, +0.25 and +0.75 LSB at the
+       track code, and meas/charge.py fits slope, level and step to those four alone. A sign
+       term over the old sweep cannot tell the step from bit 9's weight, because bit 9 is set
+       for every input at or below 0 V. The topnode deck runs the same four conversions at
+       every model run's corner and seed, and the model adds half the step with the input's
+       sign to the held sample, so dnl, inl, sndr and model_agreement include it.
+     - Own row charge_step (at most 0.15 LSB, every corner, schematic); unit tests with steps
+       of +-1 and +-0.2 LSB under a gain and offset, and with a heavy bit 9 that must not read
+       as a step; a model test of the step's sign. No planted slip moves the step: the planted
+       preamp_enable_tied_off fault acts as a gain change near 0 V (0.0075 LSB of step) and is
+       caught by the residue row instead.
+   * - H3
+     - minor
+     - The models that sign-off loads give the MIM caps 0.47 %·um of mismatch (measured), the
+       kit's reference cap_mim_m3_1 model 2.8 %·um. At the larger value bits 5 and 4, which are
+       not calibrated, carry about 0.2 LSB sigma each.
+     - No change to the design. ``make mim-margin`` repeats the linearity bench over 20 seeds at
+       tt with sw_mm_cmim = 0.028, and doc/records.rst gives the result as the margin of a
+       four-bit calibration.
+     - MIM-margin record.
+   * - H4
+     - major
+     - With pd high and the host clock running the routed sequencer drew 130 uA, 14,000 times
+       the analog core's 9 nA. Converting, the clock tree and the flop clock pins took 238 of
+       its 254 uW.
+     - Fixed (with J2 and J3): the sequencer, the engine and the term registers have clock gates
+       (dlclkp), the host port is captured on the free-running clock, and clock-tree synthesis
+       uses the small clock buffers.
+     - Flow bench: logic current in conversion (the locked logic_current row), calibration and
+       power-down with the clock running; logic-testbench cases of gated writes and of pd with
+       the clock running and stopped; setup_slack and hold_slack rows; the wake bench.
+   * - H5
+     - minor
+     - The routed sequencer's GDS had never been through the kit's DRC or an LVS. The flow's
+       violation count is the router's own check.
+     - Fixed: the flow bench runs the kit's KLayout DRC deck on one thread and a Magic
+       extraction with Netgen against the flow's powered netlist on the routed GDS.
+     - Own rows drc_items and lvs_mismatches, both at 0.
+
+Review of the changed plan
+--------------------------
+
+The plan as changed after the review at sign-off (terms from rounded differences, the gated
+sequencer clock, the charge step in the model, three more blocks to be drawn) was read by one
+fresh reviewer with the specification and the plan only. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - J1
+     - major
+     - Rounding the terms jointly holds every carry within a quarter LSB, but the charge step
+       lands on the same 511/512 carry: 0.25 LSB of step, 0.25 of rounding and about 0.1 of term
+       noise give 0.6 LSB against +-0.5.
+     - Fixed: the recursion runs on rounded differences (1/8 LSB a carry, see H1) and the step
+       has its own budget of 0.15 LSB.
+     - Exhaustive check in the logic testbench; charge_step row; dnl row with the step in the
+       model.
+   * - J2
+     - major
+     - A clock gate driven by pd stops the clock before any flop sees pd. cal_busy stays high
+       through power-down, the engine resumes without its track-phase settling and commits with
+       cal_aborted clear, and a pd edge inside the gate latch's window makes a runt pulse.
+     - Fixed: a falling-edge flop drops the sequencer's gate enable only after the synchronised
+       pd has been seen and no calibration runs. pd still powers the analog core down at once.
+     - Logic-testbench cases with pd at every calibration phase, with the clock running and
+       stopped, counting the edges of every gated clock; reset test.
+   * - J3
+     - major
+     - With the term port behind the gated clock, four terms written in power-down are lost:
+       term_rdata reads 0, terms_valid stays low and the first codes are uncorrected.
+     - Fixed: term_we, term_sel and term_wdata are captured on the free-running clock and open
+       the term registers' own gate, so a write lands one clock later. A write that lands on a
+       sampling edge is forwarded into that conversion.
+     - Logic-testbench case that writes all four terms in power-down with the clock running and
+       reads them back; wake and convert benches, which write the terms through the port.
+   * - J4
+     - major
+     - The plan's "never over 12 mV" of offset does not fit the calDAC. At cap low a quarter LSB
+       is 0.455 mV, so 12 mV puts the A-to-B null at code 62.4 before any term.
+     - The plan's bound is now 3 sigma under 8 mV, with about 11 mV saturating a calibration
+       (flagged by cal_saturated). Taken as well: the calDAC holds 28 for an AB direction and 36
+       for a BA direction through the reset, so both nulls sit on 32 plus the offset. In two
+       seeds at ss_hot the margin of the nearest null at +-8.1 mV of offset grew from 8.1 and
+       7.8 codes to 10.4 and 11.1, with the same terms and DNL. On transistors, calnull's
+       nearest null moved from 23 to 24 codes from a rail at tt, because the offset of about
+       -5 quarter LSB now meets a negative r_9 on the AB null.
+     - calibration_offset_range row (model, 20 seeds, every corner); calibration_null_range
+       and calibration_null_history rows (transistors); logic-testbench case of centred nulls.
+   * - J5
+     - minor
+     - Drawing the sampler would move the thd deck onto the extracted sampler, while the
+       specification's row is on the schematic.
+     - For the drawing of the comparator, sampler and strings, which is not built yet: the
+       extracted figure is the stricter one and says so, and the schematic figure stays
+       available from ``signoff sim --schematic``.
+     - Not built yet.
