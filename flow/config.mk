@@ -8,9 +8,14 @@ export PLATFORM        = sky130hd
 export DESIGN_NAME     = newt_seq
 export DESIGN_NICKNAME = newt_seq
 
-export VERILOG_FILES      = $(addprefix $(RTL_DIR)/,newt_seq.sv newt_cal.sv newt_terms.sv newt_correct.sv)
+# every RTL file but the cosimulation wrapper
+export VERILOG_FILES      = $(sort $(filter-out $(RTL_DIR)/newt_cosim.sv,$(wildcard $(RTL_DIR)/*.sv)))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/newt_seq.sdc
+
+# The clock gates instantiate sky130_fd_sc_hd__dlclkp under SYNTHESIS, which ORFS also gives slang
+# on its own. Without OPENROAD_CLKGATE the platform's gate module would be a plain wire.
+export VERILOG_DEFINES = -D SYNTHESIS -D OPENROAD_CLKGATE
 
 # timing corners
 export CORNERS        = slow fast
@@ -18,6 +23,10 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export HOLD_SLACK_MARGIN = 0.1
+
+# small clock buffers and no dummy loads, to save clock power
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}
 
 # floorplan
 export CORE_UTILIZATION = 55

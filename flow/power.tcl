@@ -1,4 +1,4 @@
-# Power of the routed sequencer at the typical corner, from the activity of a conversion run
+# Power of the routed sequencer at the typical corner, from the activity of one testbench run
 
 read_liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 read_db $::env(RESULTS_DIR)/6_final.odb
@@ -8,8 +8,7 @@ set_propagated_clock [all_clocks]
 
 read_vcd -scope newt_power_tb/dut $::env(POWER_VCD)
 
-set report $::env(REPORTS_DIR)/6_power_tt.rpt
-sta::redirect_file_begin $report
+sta::redirect_file_begin $::env(POWER_REPORT)
 report_activity_annotation
 report_power -digits 6
 sta::redirect_file_end
