@@ -32,6 +32,11 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_loa
 export CORE_UTILIZATION = 55
 export PLACE_DENSITY    = 0.70
 
+# Pins go on the top and bottom edges, in met2. The GDS carries pin shapes only as pin purpose,
+# so a met3 side pin whose route stops short of the edge leaves a met3 stub under the kit's
+# minimum area (m3.6).
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
 # tie cells at every legalisation
 export PRE_DETAIL_PLACE_TCL              = $(FLOW_DIR)/tie_padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL  = $(FLOW_DIR)/tie_padding.tcl
