@@ -25,8 +25,12 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # small clock buffers and no dummy loads, to save clock power
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
-  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}
+# Without -no_insertion_delay, CTS balances the free-running branch against the gated ones with
+# a dozen delay buffers that toggle in power-down too. The skew that remains costs hold buffers
+# on data paths instead, which do not toggle there.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
+  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8} \
+  -root_buf sky130_fd_sc_hd__clkbuf_4
 
 # floorplan
 export CORE_UTILIZATION = 55

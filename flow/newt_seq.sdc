@@ -40,13 +40,15 @@ set_input_delay -clock clk -max 12 [get_ports comp]
 set_input_delay -clock clk -min 1 [get_ports comp]
 
 # analog controls
-# The drivers and strings need 28 ns of the 31.25 ns low phase, so the controls get 3 ns
-# after the falling edge. We count them from the clock pin of the launching register, as
-# for any port budget. The latch edge that ends the settling lags clk through its own gate
-# by about as much as the tree, which this file does not check. A path delay stands in for
-# an output delay because an output delay would also apply to the direct paths from pd.
-set_max_delay 3.0 -ignore_clock_latency -from [get_clocks clk] -to $analog_out
-set_min_delay 0.0 -ignore_clock_latency -from [get_clocks clk] -to $analog_out
+# The drivers and strings need 28 ns before latch rises, so every control must reach its pin
+# 28 ns ahead of latch at its own pin. A data check against latch counts the clock tree and
+# the clock gates ahead of the launching register, which lag clk by more than the latch gate
+# does. It stands in for an output delay, which would also apply to the direct paths from pd.
+# Data checks are zero-cycle, so the multicycle moves the check to the next rising edge.
+foreach control $analog_out {
+  set_data_check -rise_from [get_ports latch] -to $control -setup 28.0
+  set_multicycle_path -setup 1 -to $control
+}
 
 # latch
 # latch is clk through a gate, timed here as a path from the clock source.
