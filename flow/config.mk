@@ -8,9 +8,14 @@ export PLATFORM        = sky130hd
 export DESIGN_NAME     = newt_seq
 export DESIGN_NICKNAME = newt_seq
 
-export VERILOG_FILES      = $(addprefix $(RTL_DIR)/,newt_seq.sv newt_cal.sv newt_terms.sv newt_correct.sv)
+# every RTL file but the cosimulation wrapper
+export VERILOG_FILES      = $(sort $(filter-out $(RTL_DIR)/newt_cosim.sv,$(wildcard $(RTL_DIR)/*.sv)))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/newt_seq.sdc
+
+# The clock gates instantiate sky130_fd_sc_hd__dlclkp under SYNTHESIS, which ORFS also gives slang
+# on its own. Without OPENROAD_CLKGATE the platform's gate module would be a plain wire.
+export VERILOG_DEFINES = -D SYNTHESIS -D OPENROAD_CLKGATE
 
 # timing corners
 export CORNERS        = slow fast
@@ -19,9 +24,22 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export HOLD_SLACK_MARGIN = 0.1
 
+# small clock buffers and no dummy loads, to save clock power
+# Without -no_insertion_delay, CTS balances the free-running branch against the gated ones with
+# a dozen delay buffers that toggle in power-down too. The skew that remains costs hold buffers
+# on data paths instead, which do not toggle there.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
+  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8} \
+  -root_buf sky130_fd_sc_hd__clkbuf_4
+
 # floorplan
 export CORE_UTILIZATION = 55
 export PLACE_DENSITY    = 0.70
+
+# Pins go on the top and bottom edges, in met2. The GDS carries pin shapes only as pin purpose,
+# so a met3 side pin whose route stops short of the edge leaves a met3 stub under the kit's
+# minimum area (m3.6).
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # tie cells at every legalisation
 export PRE_DETAIL_PLACE_TCL              = $(FLOW_DIR)/tie_padding.tcl
