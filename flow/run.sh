@@ -82,4 +82,4 @@ GATE_REPORT=$reports/clock_gates.rpt "${openroad[@]}" "$root/flow/clock_gates.tc
 wait $drc || fail "the DRC run failed" "$work/drc/klayout.log"
 
 # figures from the reports
-python3 "$root/flow/figures.py" "$work" "$root"
+(cd "$root" && python3 -m meas.flow_figures "$work" "$root")

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from figures import (FigureError, drc_items, free_clock_nets, logic_current_ua, lvs_mismatches,
+from meas.flow_figures import (FigureError, drc_items, free_clock_nets, logic_current_ua, lvs_mismatches,
                      netlist_instances, vcd_toggles)
 
 
