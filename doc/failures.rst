@@ -164,3 +164,56 @@ SystemVerilog features missing in Icarus
   A case statement on a string and an associative array with string keys compiled but failed
   at run time with VVP errors, so no model parameter was set. The parameter loader uses an
   if-chain and a queue of names, and fails on an unknown, repeated or missing name.
+
+Clock gating and the routed sequencer
+-------------------------------------
+
+A term written on the sampling edge missed the conversion
+  Capturing the term port on the free-running clock puts every write one clock later. The
+  convert bench's last term write lands exactly on the 593.75 ns sampling edge, so its first
+  conversion would have used the old term 3. A write that lands on a sampling edge is now
+  forwarded into that conversion, because the host gave it before the edge.
+
+Gated engine moved the calibration schedule
+  With the calibration engine behind its own gate, its first edge after cal_start came one clock
+  late, which would have moved every null that meas/calnull.py and meas/calibrate.py read by
+  clock count. busy and rst_top now stay on the free-running clock, and the idle engine holds the
+  state of the first calibration clock, so the schedule is as before.
+
+Gated registers without a reset in Verilator
+  Verilator starts every register at zero, so rst_n makes no falling edge at time zero and the
+  gated engine and term registers were never reset in the whole-converter runs. Their gates now
+  also open while rst_n is low.
+
+Instance named cell
+  slang rejected the clock gate's instance because `cell` is a SystemVerilog keyword. It is now
+  latch_gate.
+
+DRC on met3 side pins
+  The kit's KLayout deck found 12 m3.6 (minimum area) items on the routed sequencer. The GDS
+  carries pin shapes only on the pin layer, and some routes stopped short of a met3 side pin.
+  Every pin now sits on the top or bottom edge in met2, at 0.03 ns of setup slack on the analog
+  outputs in a trial.
+
+Clock tree that toggles in power-down
+  The first gated layout still drew 26.7 uA in power-down with the clock running. Clock-tree
+  synthesis had used clkbuf_8 as root and sink buffer and added 12 to 13 delay buffers to balance
+  the free-running branch against the gated ones, and those buffers toggle in power-down. A
+  clkbuf_4 root and no latency balancing brought it to 14.2 uA; hold buffers on the data paths
+  cover the remaining skew.
+
+Clock-gate delay hidden from the analog outputs
+  The SDC timed the 3 ns of dac, sub and cal from the launching flop's clock pin, so the delay
+  of the gate and the tree behind it was never checked against the 28 ns that the strings and
+  drivers need before latch. With clkbuf_2 throughout the true window was 27.92 ns. Each analog
+  control is now checked against the latch output with the clock latency counted (0.43 ns of
+  slack at the slow corner).
+
+A failed power run passed
+  The stock flow's make run pipes openroad through tee, which hid a failed power analysis. The
+  power runs call openroad directly.
+
+Offset deck's latch clock in power-down
+  After the offset deck's search was shortened, its latch clock ran on into the power-down
+  transient, and comparator_pd_current read 450 nA instead of 0.05 nA. The clock now stops
+  before power-down.
