@@ -337,11 +337,13 @@ calibration engine included, drives it in Icarus exactly as it drives the transi
 model answers on comp. It works with one differential top plate, kept as an input-referred
 voltage:
 
-- At the sampling edge (samp falling) the top plate holds x + a2 x^2 - a3 x^3 + v_os + n_kTC,
-  where x = v_in - tau dv_in/dt is the input delayed by the tracking time constant, a2 and a3
-  come from the sampler's HD2 and HD3 (a2 = 2 HD2 / A, a3 = 4 HD3 / A^2 at the amplitude A of
-  the thd bench), v_os is the sampler's own charge offset and n_kTC is Gaussian with
-  sigma = sqrt(2 kT / C_sampled).
+- At the sampling edge (samp falling) the top plate holds
+  x + a2 x^2 - a3 x^3 + v_os + sign(x) V_step / (2 g) + n_kTC, where x = v_in - tau dv_in/dt is
+  the input delayed by the tracking time constant, a2 and a3 come from the sampler's HD2 and HD3
+  (a2 = 2 HD2 / A, a3 = 4 HD3 / A^2 at the amplitude A of the thd bench), v_os is the sampler's
+  own charge offset, V_step is the jump of the nulled top plates between inputs just below and
+  just above 0 V (the sign-dependent charge at the sampling edge, a hold-state voltage) and n_kTC
+  is Gaussian with sigma = sqrt(2 kT / C_sampled).
 - The bottom plates add v_dac = sum over bits of (t_p + t_n) VREF (d_k - d_k,track), plus
   t_p,sub (V_sub(k) - V_sub(0)) - t_n,sub (V_sub(16 - k) - V_sub(16)) for the SUB unit and the
   same for the CAL unit around tap 32, with the tap voltages of both strings as simulated.
@@ -380,6 +382,11 @@ corner's header and netlist (meas/model.py):
    * - tau
      - benches/topnode.spice
      - 63 percent point of a 0.2 V step in track
+   * - V_step
+     - benches/topnode.spice
+     - four conversions at -0.75, -0.25, +0.25 and +0.75 LSB, all nulled at the track code, with
+       the preamp enabled after samp falls as in conversion; slope, level and step fitted to the
+       four (meas/charge.py)
    * - string taps
      - benches/taps.spice
      - operating point of both strings
