@@ -80,11 +80,14 @@ pd release to first code                    17 to 18 clocks (1.09 us in the wake
 Calibration                                 643 clocks (40.2 us) from the edge that samples
                                             cal_start to the commit
 First code after a calibration              16 clocks after the commit
-Term port                                   one write a clock; terms_valid after all four
+Term port                                   one write a clock, taken on the free-running
+                                            clock; the term, term_rdata and terms_valid
+                                            follow one clock after the write
 ==========================================  ===============================================
 
 Conversions run back to back whenever pd is low and no calibration runs. A term written during
-a conversion acts from the next sampling edge.
+a conversion acts from the next sampling edge, and a write that lands on a sampling edge acts in
+that conversion.
 
 Modes
 -----
@@ -95,7 +98,10 @@ Converting
 Power-down
   pd high. The bias mirror, the preamp tail and both string headers are off, the latch is held
   in reset and the sampler in hold, all without a clock. The clock may stop. The terms, the
-  boost capacitors' charge and terms_valid are kept.
+  boost capacitors' charge and terms_valid are kept. Once the sequencer has seen pd, its clock
+  is gated off. Only the synchronisers, the host-port capture and a few status flops stay on the
+  host clock, so term writes still land in power-down and the logic draws 14.3 uA with the clock
+  running. A cal_start in power-down is ignored.
 
 Calibration
   A rising cal_start, taken only out of power-down and while no calibration runs, drops the
@@ -140,7 +146,7 @@ Host duties
 Performance
 -----------
 
-Every figure below comes from the clean-clone CI run of commit 1628c58, whose `signoff run` on
+Every figure below comes from the clean-clone CI run of commit 95587c2, whose `signoff run` on
 signoff/newt.toml ended SIGNOFF PASS. "Transistors" means the whole converter or its blocks in
 ngspice, every analog block on its transistor schematic with both arrays extracted from the drawn
 layout. "Model" means the real-number model around the real sequencer, with every parameter
@@ -169,7 +175,7 @@ capacitors high at the slow and low at the fast corners.
      - transistors (wake)
    * - Active current at 1 MS/s, supply and reference
      - at most 700 uA
-     - 194 uA: 53.1 analog, VREF and boundary cells, 140.9 logic
+     - 114 uA: 53.1 analog, VREF and boundary cells, 60.8 logic
      - tt
      - transistors (wake) and the flow's power analysis
    * - Sampler THD into the DAC load, 0.9 V peak, 484 kHz
@@ -179,18 +185,18 @@ capacitors high at the slow and low at the fast corners.
      - schematic (thd)
    * - DNL after calibration, 20 mismatch seeds
      - within +-0.5 LSB
-     - 0.40 LSB
-     - worst, ss_hot seed 9
+     - 0.20 LSB
+     - worst, ff_hot seed 5
      - model (linearity)
    * - INL after calibration, 20 mismatch seeds
      - within +-1 LSB
-     - 0.27 LSB
-     - worst, tt seed 6
+     - 0.19 LSB
+     - worst, ff_hot seed 13
      - model (linearity)
    * - INL before calibration, reported
      - none
-     - 0.31 LSB
-     - worst, tt, ss_cold and ff_hot
+     - 0.38 LSB
+     - worst, tt seed 14
      - model (linearity)
    * - SNDR after calibration, 0.9 V-peak sine at 480.2 kHz
      - at least 56 dB (stretch 59)
@@ -214,12 +220,12 @@ capacitors high at the slow and low at the fast corners.
      - transistors (convert)
    * - The same with mismatch, two seeds a corner
      - at most 1 LSB
-     - 0.52 LSB
-     - worst, ff_hot seed 1
+     - 0.54 LSB
+     - worst, tt seed 2
      - transistors (convert)
    * - Logic testbench around the model, failed checks
      - 0
-     - 0 of 156
+     - 0 of 341
      - no corner
      - RTL and model in Icarus
    * - Reset test, unknown outputs
@@ -229,7 +235,7 @@ capacitors high at the slow and low at the fast corners.
      - RTL in Icarus
    * - Setup and hold slack of the routed sequencer, 5 percent derate
      - at least 0 ns
-     - 0.42 ns setup (slow), 0.11 ns hold (fast)
+     - 0.24 ns setup (slow), 0.12 ns hold (fast)
      - slow and fast Liberty
      - OpenROAD flow
    * - Routing and DRC violations of the stock flow
@@ -244,28 +250,40 @@ calibration noise on:
 =========  =========  =========  =========  ====================
 Corner     SNDR (dB)  SFDR (dB)  ENOB       Full scale (model)
 =========  =========  =========  =========  ====================
-tt         61.0       82.7       9.85       1.894 V
-ss_cold    61.2       82.2       9.87       1.904 V
-ss_hot     60.9       79.8       9.83       1.904 V
-ff_hot     61.0       82.3       9.84       1.882 V
+tt         61.2       82.4       9.87       1.894 V
+ss_cold    61.2       81.9       9.87       1.904 V
+ss_hot     60.9       80.0       9.83       1.904 V
+ff_hot     61.0       81.9       9.84       1.882 V
 =========  =========  =========  =========  ====================
 
 The comparator noise in these runs (85 to 166 uV rms) is an estimate from .noise of the preamp,
-because ngspice's devices are silent in a transient. DNL and INL are the worst over 20 seeds:
+because ngspice's devices are silent in a transient. The model carries the sampling-charge step
+that the topnode deck measures at each corner and seed. DNL and INL are the worst over 20 seeds:
 
 =========  ================  ================  ==================
 Corner     DNL after (LSB)   INL after (LSB)   INL before (LSB)
 =========  ================  ================  ==================
-tt         0.30              0.27              0.31
-ss_cold    0.30              0.20              0.31
-ss_hot     0.40              0.26              0.30
-ff_hot     0.35              0.22              0.31
+tt         0.15              0.18              0.38
+ss_cold    0.20              0.18              0.31
+ss_hot     0.20              0.16              0.28
+ff_hot     0.20              0.19              0.31
 =========  ================  ================  ==================
 
 The kit's MIM mismatch (0.16 percent for one 3 x 3 um unit) leaves the array within 0.4 LSB of
-INL even before calibration. Calibration acts mostly at bit 9's carry at mid-scale, where the
-worst DNL after calibration sits in 34 of the 80 seeds. In the plot below (tt, seed 1) it takes
-the DNL there from -0.5 LSB to +0.25 LSB, one quarter-LSB step of the terms.
+INL even before calibration. Calibration acts mostly at bit 9's carry at mid-scale. Since the
+terms are computed from rounded differences, each carry of bits 6 to 9 holds at most 1/8 LSB of
+rounding, and the worst DNL after calibration over 80 seeds fell from 0.40 LSB (CI run of
+1628c58, at that carry) to 0.20 LSB. The plot below (tt, seed 1) shows the carry's DNL go from
+-0.5 LSB before calibration to within 0.1 LSB after it.
+
+Sampling charge
+---------------
+
+The charge bench nulls the top plates at 11 inputs across the range and at 4 inputs just either
+side of 0 V (-0.75, -0.25, +0.25 and +0.75 LSB) at the track code, on the schematic with the
+extracted array. The residue of the first set from a straight line is at most 0.13 LSB (ff_hot)
+and the step of the second set at 0 V at most 0.0053 LSB (ff_hot), against own rows of 0.25 and
+0.15 LSB.
 
 Full scale and gain error
 -------------------------
@@ -289,14 +307,28 @@ Current, figure of merit and area
 ---------------------------------
 
 At tt the analog blocks, the reference and the boundary cells draw 53.1 uA in conversion
-(transistors, wake bench) and the routed sequencer 140.9 uA (the flow's power analysis at the
-typical Liberty corner, with the activity of its routed netlist converting in Icarus). The macro
-therefore takes 349 uW at 1.8 V and 1 MS/s. With the ENOB of 9.85 at tt, the Walden figure of
-merit P / (2^ENOB fs) is about 380 fJ per conversion step, most of it the sequencer's clock.
+(transistors, wake bench). The routed sequencer, from the flow's power analysis at the typical
+Liberty corner with the activity of its routed netlist in Icarus, draws:
+
+==============================================  ===========
+Activity                                        Current
+==============================================  ===========
+Converting back to back                         60.8 uA
+Calibrating (cal_start to the commit)           101.3 uA
+Power-down with the host clock running          14.3 uA
+==============================================  ===========
+
+The sequencer clock stops in power-down and the calibration engine and the term registers are
+clock-gated while idle, which took these from 140.9, 144.0 and 130.4 uA. Stopping the host clock
+in power-down removes the last 14.3 uA, which the host-port capture flops, the synchronisers and
+the clock tree in front of the gates draw. The macro takes 205 uW at 1.8 V and 1 MS/s in
+conversion, with the reference's share counted at 1.8 V. With the ENOB of 9.83 at ss_hot, the
+worst corner, the Walden figure of merit P / (2^ENOB fs) is about 226 fJ per conversion step.
 
 Each capacitor array is 4591 um2 as drawn (two arrays, 9182 um2), and the placed and routed
-sequencer has a core of 22847 um2 with 1290 cells. The other analog blocks are not drawn, so no
-macro area is given.
+sequencer has a core of 21021 um2 with 1224 cells, clean against the kit's KLayout DRC deck and
+matched by Netgen against its netlist. The other analog blocks are not drawn, so no macro area is
+given.
 
 Curves
 ------
