@@ -319,7 +319,8 @@ Power-down with the host clock running          14.3 uA
 ==============================================  ===========
 
 The sequencer clock stops in power-down and the calibration engine and the term registers are
-clock-gated while idle, which took these from 140.9, 144.0 and 130.4 uA. Stopping the host clock
+clock-gated while idle, which took these from 140.9, 144.0 and 130.4 uA (a flow-bench run on
+the sequencer of commit b5bbbfe). Stopping the host clock
 in power-down removes the last 14.3 uA, which the host-port capture flops, the synchronisers and
 the clock tree in front of the gates draw. The macro takes 205 uW at 1.8 V and 1 MS/s in
 conversion, with the reference's share counted at 1.8 V. With the ENOB of 9.83 at ss_hot, the

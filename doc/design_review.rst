@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed three times by reviewers who had only the NEWT specification and the plan
-in front of them, and the first circuit, the changed plan and the model were reviewed after
-that. They worked cases through it by reading and hand calculation, and reported only faults
+in front of them, and the first circuit, the changed plan, the model, the converter at sign-off
+and the plan changed after it were reviewed after that. They worked cases through it by reading and hand calculation, and reported only faults
 that they could show with a failing case. The first review came before any design work (R1 to
 R9), a second one read the same plan again (S1 to S4), and a third one read the plan as built,
 with its changes (N1 to N8). The tables below keep each fault, what we did about it, and the
@@ -417,7 +417,8 @@ inputs that no bench uses. Its findings:
        and meas/weights.py uses the same rule, half up. Every carry then holds at most 1/8 LSB of
        rounding. ss_hot seed 9 went from 0.398 to 0.101 LSB of DNL and from 0.255 to 0.110 LSB
        of INL, with the charge step of H2 in the model too (linearity runs of 9 seeds at ss_hot
-       before and after both repairs).
+       on the sources of b5bbbfe and of 86b35cd). Over the 80 seeds of CI the worst DNL is now
+       0.20 LSB (CI run of 95587c2).
      - Logic testbench: all 65,536 sixteenth patterns through the engine's term logic (worst
        carry 0.125 LSB), the worked case, and the planted slip term_rounding_alone, which
        rounds each exact term alone again and must fail it; unit tests of meas.weights.terms;
@@ -454,7 +455,12 @@ inputs that no bench uses. Its findings:
        its 254 uW.
      - Fixed (with J2 and J3): the sequencer, the engine and the term registers have clock gates
        (dlclkp), the host port is captured on the free-running clock, and clock-tree synthesis
-       uses the small clock buffers.
+       uses the small clock buffers with a clkbuf_4 root and no latency balancing. The logic now
+       draws 60.8 uA converting, 101.3 uA calibrating and 14.3 uA in power-down with the clock
+       running (CI run of 95587c2), still over the plan's aim of 40 and 10 uA. The free-running
+       flops (host-port capture, synchronisers, status) and the clock tree in front of the gates
+       set the power-down figure, and the term_used and data flops, clocked on every edge but
+       loaded once a conversion, are the next step in conversion.
      - Flow bench: logic current in conversion (the locked logic_current row), calibration and
        power-down with the clock running; logic-testbench cases of gated writes and of pd with
        the clock running and stopped; setup_slack and hold_slack rows; the wake bench.
@@ -464,7 +470,9 @@ inputs that no bench uses. Its findings:
        violation count is the router's own check.
      - Fixed: the flow bench runs the kit's KLayout DRC deck on one thread and a Magic
        extraction with Netgen against the flow's powered netlist on the routed GDS.
-     - Own rows drc_items and lvs_mismatches, both at 0.
+     - Own rows drc_items and lvs_mismatches, both at 0 (0 and 0 in the CI run of 95587c2). Each
+       check was seen to fail once on a broken copy: one added met1 square gave 3 DRC items, and
+       one cell input moved to a neighbouring net gave 2 LVS mismatches.
 
 Review of the changed plan
 --------------------------
@@ -515,11 +523,14 @@ fresh reviewer with the specification and the plan only. Its findings:
        is 0.455 mV, so 12 mV puts the A-to-B null at code 62.4 before any term.
      - The plan's bound is now 3 sigma under 8 mV, with about 11 mV saturating a calibration
        (flagged by cal_saturated). Taken as well: the calDAC holds 28 for an AB direction and 36
-       for a BA direction through the reset, so both nulls sit on 32 plus the offset. In two
-       seeds at ss_hot the margin of the nearest null at +-8.1 mV of offset grew from 8.1 and
-       7.8 codes to 10.4 and 11.1, with the same terms and DNL. On transistors, calnull's
-       nearest null moved from 23 to 24 codes from a rail at tt, because the offset of about
-       -5 quarter LSB now meets a negative r_9 on the AB null.
+       for a BA direction through the reset, so both nulls sit on 32 plus the offset. In
+       linearity runs of seeds 1 and 2 at ss_hot on the engine before and after, the margin of
+       the nearest null at +-8.1 mV of offset grew from 8.1 and 7.8 codes to 10.4 and 11.1, with
+       the same terms and DNL. Over the 80 seeds of CI the worst margin is 9.4 codes (CI run of
+       95587c2), against 7.3 before (CI run of 1628c58). On transistors, calnull's
+       nearest null moved from 23 to 24 codes from a rail at tt (calnull runs at tt and ss_cold,
+       seeds 1 and 2, before and after), because the offset of about -5 quarter LSB now meets a
+       negative r_9 on the AB null.
      - calibration_offset_range row (model, 20 seeds, every corner); calibration_null_range
        and calibration_null_history rows (transistors); logic-testbench case of centred nulls.
    * - J5

@@ -68,8 +68,8 @@ full tables and the curves.
 The figure of merit takes the analog current at tt (53.1 uA, wake bench) and the logic current
 converting (60.8 uA, flow bench), both at 1.8 V, which counts the reference's share at 1.8 V
 rather than 1.0 V, and the ENOB of the worst SNDR (9.83 bits at ss_hot). The clock gates took the
-logic current from 140.9 uA converting and 130 uA in power-down with the clock running to 60.8
-and 14.3 uA, but both stay over the plan's aim of 40 and 10 uA. In power-down, 21 flops on the
+logic current from 140.9 uA converting and 130.4 uA in power-down with the clock running (a
+flow-bench run on the sequencer of b5bbbfe) to 60.8 and 14.3 uA, but both stay over the plan's aim of 40 and 10 uA. In power-down, 21 flops on the
 free-running clock (the host-port capture, the synchronisers and the status flags) and the clock
 tree in front of the three gates take most of the 25.6 uW. Converting, the conversion registers
 take 51 uW and the clock tree 30 uW, and the 32 term_used and 10 data flops, which load once a
