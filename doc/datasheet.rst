@@ -343,6 +343,12 @@ run folder tt_sample_1).
 
 Spectrum of the model's codes at tt with every noise source on (sndr bench).
 
+.. image:: newt_mid_edge.png
+
+Displacement of the 511/512 code edge after calibration over 200 mismatch seeds at tt and at
+ss_hot (model, ``make linearity-yield``, seeds that CI never uses). Every seed meets the DNL and
+INL rows; doc/records.rst has the record.
+
 .. image:: newt_wake.png
 
 Codes of the whole converter on transistors through power-down and wake-up at tt (wake bench).
@@ -353,5 +359,6 @@ The first code after the release is the steady code, 1.09 us after pd falls.
 One side's capacitor array as drawn: 65 units in a 5 x 13 common-centroid grid inside a ring of
 40 dummies.
 
-The plots are made by doc/plots.py from the run folders of that CI run, and the layout picture
-by `make layout-picture`.
+The plots are made by doc/plots.py from the run folders of that CI run, the histogram by
+meas/linearity_record.py in ``make linearity-yield``, and the layout picture by
+`make layout-picture`.

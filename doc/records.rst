@@ -1,12 +1,19 @@
 Records outside CI
 ==================
 
-Two records are too long or too many for CI and are run by make targets: one full calibration
-of the whole converter on transistors (``make calibrate``), and the block benches at the
-crossings of the specification's ranges (``make crossings``). Both simulate the arrays from the
-extracted layout and every other block from its schematic. Both ran on the sources of commit
-23199e5 before it was made. Later commits change no circuit, deck or the sequencer, only a guard
-in the charge post that moves no figure.
+Four records are too long or too many for CI and are run by make targets: one full calibration
+of the whole converter on transistors (``make calibrate``), the block benches at the crossings
+of the specification's ranges (``make crossings``), the linearity bench over 200 mismatch seeds
+at tt and ss_hot (``make linearity-yield``), and 20 seeds at tt with the MIM mismatch of the
+kit's reference model (``make mim-margin``). All of them simulate the arrays from the extracted
+layout and every other block from its schematic.
+
+The first two ran on the sources of commit 23199e5 and were not run again. Since then the
+calibration engine rounds the differences before the recursion, holds the calDAC at 28 and 36
+through the top-plate reset, and runs behind a clock gate, and the offset and charge decks
+changed. The committed terms of the same nulls are unchanged by the new reference, but the
+rounding can move a term by a quarter LSB or more, so the calibration record below describes
+the engine as it was then.
 
 Calibration on transistors
 --------------------------
@@ -100,3 +107,68 @@ one clock in the bench, half of what the engine gives it. The charge residue is 
 what it was with the schematic array (0.034 LSB at tt), because the bench fits one DAC step to
 codes whose extracted bits carry up to 0.1 LSB of weight error. That error is calibrated in
 conversion but not in this bench, so the figure is pessimistic.
+
+Linearity over 200 seeds
+------------------------
+
+``make linearity-yield`` runs the linearity bench at tt and ss_hot with 200 mismatch seeds each
+(``signoff sim ... --samples 200 --seed 1``, which draws seeds 10001 to 10200, none of which CI
+uses), and meas/linearity_record.py reads every run's two ramps: DNL and INL after calibration,
+the same before it, and the displacement of the 511/512 code edge from the middle of its
+neighbours, where the terms of all four calibrated bits meet. A run whose ramp cannot be read
+counts as a miss.
+
+It ran on the sources of commit 473a6d8 (the same circuits, sequencer and model as the CI run of
+95587c2), 400 runs on eight cores in 40 minutes. Every one of the 400 seeds meets both rows.
+
+=========================================  ======================  ======================
+Figure                                     tt, 200 seeds           ss_hot, 200 seeds
+=========================================  ======================  ======================
+Within +-0.5 LSB DNL and +-1 LSB INL       100 %                   100 %
+Worst DNL after calibration                0.20 LSB (seed 10114)   0.20 LSB (seed 10041)
+Worst INL after calibration                0.19 LSB (seed 10136)   0.19 LSB (seed 10077)
+Worst DNL before calibration               0.63 LSB (seed 10004)   0.63 LSB (seed 10061)
+Worst INL before calibration               0.38 LSB (seed 10112)   0.38 LSB (seed 10175)
+511/512 edge after calibration, mean       +0.009 LSB              +0.005 LSB
+511/512 edge after calibration, sigma      0.039 LSB               0.040 LSB
+Nearest null at +-8.1 mV of offset         9.3 codes (seed 10160)  9.8 codes
+=========================================  ======================  ======================
+
+The DNL and INL before calibration are read from the 8 steps per LSB ramp, so they come in
+eighths of an LSB.
+
+.. image:: newt_mid_edge.png
+
+The histogram shows the mid-scale edge of every seed after calibration. With the terms
+computed from rounded differences and the sampling-charge step in the model, it stays within
+0.1 LSB of its place in all 400 seeds. The worst DNL after calibration, 0.20 LSB, still sits
+at a calibrated carry (code 512 for seed 10041 at ss_hot, code 768 for seed 10114 at tt), where
+the terms' quarter-LSB step and the ramp's 0.05 LSB resolution leave it. Before these changes
+the worst seed of CI had 0.40 LSB at the 511/512 carry.
+
+MIM matching of the reference model
+-----------------------------------
+
+The models that sign-off loads give the MIM capacitors a mismatch of 0.47 %·um (sw_mm_cmim =
+4.7e-3, from measured data), and the kit's reference cap_mim_m3_1 model 2.8 %·um. ``make
+mim-margin`` repeats the linearity bench at tt over 20 seeds with ``--at sw_mm_cmim=0.028``,
+which gives one 3 x 3 um unit 0.93 % of sigma instead of 0.16 %. It ran on the sources of commit
+473a6d8 (the same circuits, sequencer and model as the CI run of 95587c2).
+
+=====================================  ======================  ======================
+Figure, worst of 20 seeds              Before calibration      After calibration
+=====================================  ======================  ======================
+DNL                                    1.88 LSB (seed 17)      0.35 LSB (seed 13)
+INL                                    1.31 LSB (seed 14)      0.29 LSB (seed 13)
+=====================================  ======================  ======================
+
+Every seed stays within the DNL and INL rows after calibration. Seed 17's 1.88 LSB sits at the
+511/512 carry, and calibration takes that seed to 0.20 LSB. The worst seed after calibration
+(seed 13, 0.35 LSB) has it at the carries of bit 5 (codes 96, 416, 480 and 864), which is not
+calibrated, so the margin left is that of bits 5, 4 and the SUB unit. The margin is smaller than with the models in use (0.20
+LSB of DNL and 0.19 LSB of INL at worst over the 80 seeds of CI). The calibration range is where
+the larger mismatch bites. With the comparator offset at 3 sigma (8.1 mV), the nearest null of
+seed 14 sits only 1.7 codes from a rail, against 9.8 codes at worst over CI's 20 seeds at tt, so
+a part at the reference model's matching and an offset a little past 3 sigma would saturate a
+calibration (flagged by cal_saturated). The larger terms, up to the full correction of a heavy
+bit 9, use the calDAC range that the offset needs.

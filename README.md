@@ -120,7 +120,7 @@ install because CI makes no plots).
 |---|---|
 | analog/ | one leaf cell a file, and newt_core.spice, which wires them with the boundary cells and wire loads |
 | layout/ | the klayout.db script that draws one side's capacitor array, and the script of its picture |
-| rtl/ | the sequencer (newt_seq), its calibration engine (newt_cal), term registers and correction adder, and the d_cosim wrapper |
+| rtl/ | the sequencer (newt_seq), its calibration engine (newt_cal), term registers, correction adder and clock gate, and the d_cosim wrapper |
 | model/ | the real-number model of the analog core (newt_core_model) and the top module that runs it around the sequencer for the linearity, sndr and convert benches |
 | tb/ | the sequencer's self-checking testbench around the model, and its reset test (Icarus) |
 | flow/ | the script, configuration and constraints that take the sequencer through the stock OpenROAD flow, its DRC, LVS and power scripts, and the testbench of its power analysis in three activities |
