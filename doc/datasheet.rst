@@ -319,12 +319,12 @@ Power-down with the host clock running          14.3 uA
 ==============================================  ===========
 
 The sequencer clock stops in power-down and the calibration engine and the term registers are
-clock-gated while idle, which took these from 140.9, 144.0 and 130.4 uA (a flow-bench run on
-the sequencer of commit b5bbbfe). Stopping the host clock
-in power-down removes the last 14.3 uA, which the host-port capture flops, the synchronisers and
-the clock tree in front of the gates draw. The macro takes 205 uW at 1.8 V and 1 MS/s in
-conversion, with the reference's share counted at 1.8 V. With the ENOB of 9.83 at ss_hot, the
-worst corner, the Walden figure of merit P / (2^ENOB fs) is about 226 fJ per conversion step.
+clock-gated while idle, which took these from 140.9, 144.0 and 130.4 uA (a flow-bench run on the
+sequencer of commit b5bbbfe). Stopping the host clock in power-down removes the last 14.3 uA, which
+the host-port capture flops, the synchronisers and the status flops (13.9 uW) and the clock tree in
+front of the gates (10.9 uW) draw. The macro takes 205 uW at 1.8 V and 1 MS/s in conversion, with
+the reference's share counted at 1.8 V. With the ENOB of 9.83 at ss_hot, the worst corner, the
+Walden figure of merit P / (2^ENOB fs) is about 226 fJ per conversion step.
 
 Each capacitor array is 4591 um2 as drawn (two arrays, 9182 um2), and the placed and routed
 sequencer has a core of 21021 um2 with 1224 cells, clean against the kit's KLayout DRC deck and

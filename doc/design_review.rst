@@ -458,8 +458,8 @@ inputs that no bench uses. Its findings:
        uses the small clock buffers with a clkbuf_4 root and no latency balancing. The logic now
        draws 60.8 uA converting, 101.3 uA calibrating and 14.3 uA in power-down with the clock
        running (CI run of 95587c2), still over the plan's aim of 40 and 10 uA. The free-running
-       flops (host-port capture, synchronisers, status) and the clock tree in front of the gates
-       set the power-down figure, and the term_used and data flops, clocked on every edge but
+       flops (host-port capture, synchronisers, status, 13.9 uW) and the clock tree in front of
+       the gates (10.9 uW) set the power-down figure, and the term_used and data flops, clocked on every edge but
        loaded once a conversion, are the next step in conversion.
      - Flow bench: logic current in conversion (the locked logic_current row), calibration and
        power-down with the clock running; logic-testbench cases of gated writes and of pd with

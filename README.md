@@ -69,12 +69,13 @@ The figure of merit takes the analog current at tt (53.1 uA, wake bench) and the
 converting (60.8 uA, flow bench), both at 1.8 V, which counts the reference's share at 1.8 V
 rather than 1.0 V, and the ENOB of the worst SNDR (9.83 bits at ss_hot). The clock gates took the
 logic current from 140.9 uA converting and 130.4 uA in power-down with the clock running (a
-flow-bench run on the sequencer of b5bbbfe) to 60.8 and 14.3 uA, but both stay over the plan's aim of 40 and 10 uA. In power-down, 21 flops on the
-free-running clock (the host-port capture, the synchronisers and the status flags) and the clock
-tree in front of the three gates take most of the 25.6 uW. Converting, the conversion registers
-take 51 uW and the clock tree 30 uW, and the 32 term_used and 10 data flops, which load once a
-conversion, are clocked on every edge. Gating those two groups on their own enables is the next
-step.
+flow-bench run on the sequencer of b5bbbfe) to 60.8 and 14.3 uA, but both stay over the
+plan's aim of 40 and 10 uA. In the power reports of the CI run of 95587c2, the flops take 13.9 uW and
+the clock tree 10.9 uW of the 25.7 uW in power-down. The flops still clocked there are the 21 on
+the free-running clock (the host-port capture, the synchronisers and the status flags).
+Converting, the flops take 59.7 uW and the clock tree 33.5 uW of 109.4 uW, and the 32 term_used
+and 10 data flops, which load once a conversion, are clocked on every edge. Gating those two
+groups on their own enables is the next step.
 
 signoff/pending holds one item: the whole CI took 320.6 CPU-minutes on this machine, against
 the aim of 180. No row of the specification is unmet and nothing of it is left unbuilt.
