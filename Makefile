@@ -58,7 +58,7 @@ build/gds/newt_cdac.gds: layout/newt_cdac.py
 
 # The layout picture in doc/, made from the GDS and committed
 layout-picture: build/gds/newt_cdac.gds
-	$(LAYOUT_PYTHON) layout/newt_cdac_png.py $< doc/newt_cdac_layout.png
+	$(LAYOUT_PYTHON) layout/picture.py build/gds/newt_cdac.gds doc/newt_cdac_layout.png
 
 # One bench at one corner: make wake CORNER=ss_cold
 $(BENCHES): all

@@ -1,17 +1,17 @@
-"""Picture of the drawn array for the documentation (writes doc/newt_cdac_layout.png, committed)."""
+"""Picture of a drawn cell for the documentation (the PNGs in doc/ are made by it and committed)."""
 
 import os
 import sys
 
 import klayout.lay as lay
 
-GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds/newt_cdac.gds"
-PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/newt_cdac_layout.png"
+GDS, PNG = sys.argv[1], sys.argv[2]
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-# Layers shown: routing, units, cuts and pin names
-SHOWN = {(69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44), (65, 44), (68, 20),
-         (68, 5), (70, 5), (71, 5)}
+# Wells, diffusion, poly, the routing layers and their cuts, MIM plates and pin names
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44),
+         (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44),
+         (68, 5), (69, 5), (70, 5), (71, 5)}
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
