@@ -50,15 +50,20 @@ build/benches/wake_host.vec build/benches/wake_times.spice &: meas/hostvec.py
 # Drawn capacitor array, through KLayout's Python module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-gds: build/gds/newt_cdac.gds
+gds: build/gds/newt_cdac.gds build/gds/newt_sampler.gds
 
 build/gds/newt_cdac.gds: layout/newt_cdac.py
 	@mkdir -p $(@D)
 	$(LAYOUT_PYTHON) layout/newt_cdac.py $@
 
+build/gds/newt_sampler.gds: layout/newt_sampler.py
+	@mkdir -p $(@D)
+	$(LAYOUT_PYTHON) layout/newt_sampler.py $(@D)
+
 # The layout picture in doc/, made from the GDS and committed
-layout-picture: build/gds/newt_cdac.gds
+layout-picture: build/gds/newt_cdac.gds build/gds/newt_sampler.gds
 	$(LAYOUT_PYTHON) layout/picture.py build/gds/newt_cdac.gds doc/newt_cdac_layout.png
+	$(LAYOUT_PYTHON) layout/picture.py build/gds/newt_sampler.gds doc/newt_sampler_layout.png
 
 # One bench at one corner: make wake CORNER=ss_cold
 $(BENCHES): all

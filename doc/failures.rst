@@ -243,3 +243,31 @@ Flow bench's CPU time
   free. The bench now takes 8 to 9 CPU-minutes, about 2 of them in detailed routing (two runs each
   way on this machine). The core grew from 21021 to 28858 um2 and the three logic currents rose by
   1.0, 1.7 and 0.2 uA.
+
+Sampler layout
+--------------
+
+Crossing stubs in the channel
+  Every source, drain and gate rises on its own met1 stub into the channel between the rows, and
+  the layout script refuses to write a GDS where stubs of two nets touch. Its first placement
+  put the X strip of the SAMP-driven lvt device 0.1 um from the turn-on pfet's drain (GP), which
+  came down from the boost row to the track just above X. Swapping the X and G tracks only moved
+  the clash to the XXH drain. The lvt device now has its source and drain strips the other way
+  round, so its X stub lands clear of the boost row.
+
+Same-net stubs on one track
+  The first GDS that passed the script's check failed m1.2 and via.2 in both DRC decks. The reset
+  pfet's drain and the dummy's drain, and the turn-on pfet's gate and the X strip, came from the
+  two rows onto the same track 0.2 um apart, each with its own via. The check only compared
+  different nets. Stubs of one net that land within 0.6 um of each other now share one via and
+  are joined by a met1 patch across the track.
+
+Unequal coupling into the two top plates
+  The first extraction coupled 0.08 fF of RST_TOP into TOPN and none into TOPP, because RST_TOP
+  shared the TOP track in the unmirrored centre, and SAMPB coupled 0.17 fF into TOPP against
+  0.08 fF into TOPN. The top_reset bench at tt read 0.096 mV of differential reset injection,
+  against none with the schematic sampler. The input stubs were also unequal, because each half's
+  own input ran on a different track and TOP lay between them. RST_TOP now has a track away from
+  TOP, a grounded met1 line separates the centre from each half, and TOP runs below both input
+  tracks, with every input stub reaching the upper one. SAMPB now couples 0.179 and 0.178 fF into
+  the two top plates and RST_TOP no longer reaches either.
