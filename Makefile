@@ -50,15 +50,22 @@ build/benches/wake_host.vec build/benches/wake_times.spice &: meas/hostvec.py
 # Drawn capacitor array, through KLayout's Python module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-gds: build/gds/newt_cdac.gds
+gds: build/gds/newt_cdac.gds build/gds/newt_preamp.gds build/gds/newt_latch.gds build/gds/newt_bias.gds
 
 build/gds/newt_cdac.gds: layout/newt_cdac.py
 	@mkdir -p $(@D)
 	$(LAYOUT_PYTHON) layout/newt_cdac.py $@
 
+build/gds/newt_preamp.gds build/gds/newt_latch.gds build/gds/newt_bias.gds &: layout/newt_comparator.py
+	@mkdir -p $(@D)
+	$(LAYOUT_PYTHON) layout/newt_comparator.py $(@D)
+
 # The layout picture in doc/, made from the GDS and committed
-layout-picture: build/gds/newt_cdac.gds
+layout-picture: build/gds/newt_cdac.gds build/gds/newt_preamp.gds build/gds/newt_latch.gds build/gds/newt_bias.gds
 	$(LAYOUT_PYTHON) layout/picture.py build/gds/newt_cdac.gds doc/newt_cdac_layout.png
+	$(LAYOUT_PYTHON) layout/picture.py build/gds/newt_preamp.gds doc/newt_preamp_layout.png
+	$(LAYOUT_PYTHON) layout/picture.py build/gds/newt_latch.gds doc/newt_latch_layout.png
+	$(LAYOUT_PYTHON) layout/picture.py build/gds/newt_bias.gds doc/newt_bias_layout.png
 
 # One bench at one corner: make wake CORNER=ss_cold
 $(BENCHES): all

@@ -8,9 +8,12 @@ XMINP OUTN INP SOURCE VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.6 ad=5.8 as=5.8 
 XMINN OUTP INN SOURCE VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=0.6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Loads, 20 kohm each (gain about 8, output common mode 1.3 V at tt)
-* One micron wide to keep their mismatch under 0.3 percent.
-XRLOADP VDDA OUTP VSSA sky130_fd_pr__res_high_po w=1 l=60
-XRLOADN VDDA OUTN VSSA sky130_fd_pr__res_high_po w=1 l=60
+* One micron wide to keep their mismatch under 0.3 percent. Each is two 30 um segments in
+* series, as drawn, so that the two loads interdigitate. The second head adds about 1.5 percent.
+XRLOADP1 VDDA MIDP VSSA sky130_fd_pr__res_high_po w=1 l=30
+XRLOADP2 MIDP OUTP VSSA sky130_fd_pr__res_high_po w=1 l=30
+XRLOADN1 VDDA MIDN VSSA sky130_fd_pr__res_high_po w=1 l=30
+XRLOADN2 MIDN OUTN VSSA sky130_fd_pr__res_high_po w=1 l=30
 
 * Band limit, 20 fF each way between the outputs (about 2 ns with the loads)
 * It halves the noise bandwidth and still leaves ten time constants in the 28 ns settling

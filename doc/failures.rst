@@ -243,3 +243,31 @@ Flow bench's CPU time
   free. The bench now takes 8 to 9 CPU-minutes, about 2 of them in detailed routing (two runs each
   way on this machine). The core grew from 21021 to 28858 um2 and the three logic currents rose by
   1.0, 1.7 and 0.2 uA.
+
+Comparator layout
+-----------------
+
+Latch clock shorted to VSSA
+  The first extraction of the latch merged CLK with the substrate. The clock tap sat on the gate
+  of a 0.15 um finger, and its via pad reached the VSSA strap of the strip beside it, which is
+  only 0.27 um from the gate centre. The tap now sits on the axis between the two clock fingers,
+  where the TAIL strip runs upwards and leaves room.
+
+Enable delay input shorted to its output
+  In the preamp's delay chain the first inverter's output run left its drain strap at the height
+  of its own gate tap, 0.27 um away, and SAMP and DELAY1 became one net. Each inverter now takes
+  its input to met1 0.6 um to the left of its gate, on the source side, whose straps run away
+  from the channel.
+
+Input-pair dummies kept by LVS
+  The pair's end dummies first had their gates on VSSA and their diffusion on SOURCE, so LVS
+  counted them as a third lvt device. Their gates are now tied to their own outer strip, which is
+  on SOURCE, so each dummy is shorted and dropped.
+
+Rules missed in the first drawings
+  KLayout and Magic found a few spacing faults: li and met3 notches between a via pad and a
+  narrower line of the same net, the p+ implant left 0.34 um apart between two guard rings,
+  adjacent implants of the logic devices 0.1 um apart, and the poly contacts of PMOS gates
+  0.19 um from p diffusion where 0.235 um is needed. The pads now match the line widths, the
+  implant is closed between the rings and along each logic row, and PMOS gate contacts sit
+  0.32 um from the diffusion.
