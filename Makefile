@@ -47,10 +47,12 @@ build/benches/wake_host.vec build/benches/wake_times.spice &: meas/hostvec.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m meas.hostvec wake $(@D)
 
-# Drawn capacitor array, through KLayout's Python module
+# Drawn leaves, through KLayout's Python module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-gds: build/gds/newt_cdac.gds build/gds/newt_sampler.gds
+DRAWN := newt_cdac newt_sampler newt_preamp newt_latch newt_bias
+
+gds: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/newt_cdac.gds: layout/newt_cdac.py
 	@mkdir -p $(@D)
@@ -60,10 +62,13 @@ build/gds/newt_sampler.gds: layout/newt_sampler.py
 	@mkdir -p $(@D)
 	$(LAYOUT_PYTHON) layout/newt_sampler.py $(@D)
 
-# The layout picture in doc/, made from the GDS and committed
-layout-picture: build/gds/newt_cdac.gds build/gds/newt_sampler.gds
-	$(LAYOUT_PYTHON) layout/picture.py build/gds/newt_cdac.gds doc/newt_cdac_layout.png
-	$(LAYOUT_PYTHON) layout/picture.py build/gds/newt_sampler.gds doc/newt_sampler_layout.png
+build/gds/newt_preamp.gds build/gds/newt_latch.gds build/gds/newt_bias.gds &: layout/newt_comparator.py
+	@mkdir -p $(@D)
+	$(LAYOUT_PYTHON) layout/newt_comparator.py $(@D)
+
+# The layout pictures in doc/, made from the GDS and committed
+layout-picture: $(DRAWN:%=build/gds/%.gds)
+	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/picture.py build/gds/$$cell.gds doc/$${cell}_layout.png; done
 
 # One bench at one corner: make wake CORNER=ss_cold
 $(BENCHES): all
