@@ -40,11 +40,12 @@ XSUB VDDA VSSA K3 K2 K1 K0 PD BPSUB BNSUB VREF newt_substring
 XCALS VDDA VSSA C5 C4 C3 C2 C1 C0 PD BPCAL BNCAL VREF newt_calstring
 
 * wire loads
-* The arrays are simulated from their extracted layout, which holds the top-plate routing and
-* the plate wiring of every unit. Only the runs outside them are estimated here, 5 fF from each
-* top plate to the sampler and preamp and 8 to 10 fF from each bottom plate to its driver.
-CWTOPP TOPP VSSA 5f
-CWTOPN TOPN VSSA 5f
+* Estimated runs between the blocks, until the core is drawn. Each estimate first stood for the
+* whole net. Every drawn leaf is simulated from its extraction, which holds the wiring inside it,
+* so a net that enters a drawn leaf keeps only the estimate less what the leaves extract on it,
+* and never under 2 fF for the run between them.
+CWTOPP TOPP VSSA 2f
+CWTOPN TOPN VSSA 2f
 CWBP9 BP9 VSSA 10f
 CWBN9 BN9 VSSA 10f
 CWBP8 BP8 VSSA 8f
@@ -61,15 +62,15 @@ CWBPSUB BPSUB VSSA 8.5f
 CWBNSUB BNSUB VSSA 8.5f
 CWBPCAL BPCAL VSSA 8.5f
 CWBNCAL BNCAL VSSA 8.5f
-CWOUTP OUTP VSSA 5f
-CWOUTN OUTN VSSA 5f
-CWNBIAS NBIAS VSSA 10f
+CWOUTP OUTP VSSA 2f
+CWOUTN OUTN VSSA 2f
+CWNBIAS NBIAS VSSA 2f
 
 * control runs from the boundary cells
-CWSAMP SAMP VSSA 15f
-CWLAT LATCH VSSA 10f
-CWRST RST_TOP VSSA 10f
-CWPD PD VSSA 15f
+CWSAMP SAMP VSSA 2f
+CWLAT LATCH VSSA 6f
+CWRST RST_TOP VSSA 7.9f
+CWPD PD VSSA 13.8f
 CWD5 D5 VSSA 10f
 CWD4 D4 VSSA 10f
 CWD3 D3 VSSA 10f
@@ -86,5 +87,5 @@ CWC3 C3 VSSA 10f
 CWC2 C2 VSSA 10f
 CWC1 C1 VSSA 10f
 CWC0 C0 VSSA 10f
-CWCOMP COMP VSSA 5f
+CWCOMP COMP VSSA 3.6f
 .ends newt_core
