@@ -284,6 +284,51 @@ about 0.8 fF of met4-to-met3 coupling per unit from the bottom plates to TOP, wh
 weight alike, and about 15 fF from TOP to VSSA. The wire loads left in analog/newt_core.spice are
 the runs outside the array.
 
+Comparator layout
+-----------------
+
+layout/newt_comparator.py draws the preamp, the latch and the bias as three cells. The preamp's
+input pair is eight lvt fingers of 5/0.6 in one row, ordered AA BBBB AA so that both devices
+share a centroid, with a shorted dummy at each end and a p-tap guard ring round the row. The
+source runs on met2 down the middle of the row with the two output tracks either side of it.
+Each 20 kohm load is two 30 um res_high_po segments in series, and the six strips are placed as
+dummy, P, N, N, P, dummy, so both loads see the same neighbours. The two band-limit caps sit
+mirrored about the pair's axis. The tail is ten 5/1 fingers between dummies, the same finger as
+the bias diode's two, so the mirror ratio of five is drawn in units. The latch is mirror-symmetric
+about its clock line: tail and input pair on the axis, each side's cross-coupled NMOS and PMOS on
+one poly line, and the two cross-overs in li of equal length. The buffers, the SR latch and the
+output inverter sit in a row above it, inside one p-tap ring. The cells are 1641, 456 and 456 um2
+(preamp, latch, bias).
+
+.. image:: newt_preamp_layout.png
+
+signoff/comparator.toml checks the three cells: DRC in KLayout and Magic, LVS, and two rows on
+the extracted cells without mismatch at tt, ss_cold and ff_hot, on 1.30 pF top plates. The
+systematic offset must stay under 0.4 mV, inside the one calDAC step of margin that the
+calibration nulls keep with the offset at three sigma. The decision time with 1 mV at the input,
+latch clock to COMP, must stay under 10 ns, which is when the sequencer's constraints take COMP
+as valid (a 12 ns input delay, less 2 ns for the clock gate).
+
+Sampler layout
+--------------
+
+layout/newt_sampler.py draws the sampler as one cell with its two halves mirrored about the
+axis that the arrays are mirrored about. The pfets sit in a row above a channel of met2 tracks
+and the nfets in a row below it, and every source, drain and gate rises on a met1 stub to its
+net's track. The shared controls (the SAMP inverter, the precharge delay and the reset driver)
+sit on the axis. Each switch and its cross-coupled dummy come first beside the axis, with the
+reset pfet above them, so the three drains of each top plate meet on one short segment under its
+pin, and each 12 x 12 boost cap sits at the outer end of its half. The charge and turn-on pfets
+have their own n-well on the boosted node. A grounded met1 line separates the centre from each
+half, and the top-plate track runs below both input tracks, because the first extraction coupled
+RST_TOP into one top plate only. The cell is 1368 um2.
+
+.. image:: newt_sampler_layout.png
+
+signoff/sampler.toml checks the cell: DRC in KLayout and Magic, LVS, and the sampler's THD at
+0.9 V peak and 480 kHz with 25 held samples at tt, ss_cold and ff_hot, into 65 kit MIM units,
+71 fF of array wiring and 23 fF for the parked preamp on each top plate.
+
 Simulation
 ----------
 
