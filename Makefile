@@ -50,15 +50,21 @@ build/benches/wake_host.vec build/benches/wake_times.spice &: meas/hostvec.py
 # Drawn capacitor array, through KLayout's Python module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-gds: build/gds/newt_cdac.gds
+gds: build/gds/newt_cdac.gds build/gds/newt_substring.gds build/gds/newt_calstring.gds
 
 build/gds/newt_cdac.gds: layout/newt_cdac.py
 	@mkdir -p $(@D)
 	$(LAYOUT_PYTHON) layout/newt_cdac.py $@
 
+build/gds/newt_substring.gds build/gds/newt_calstring.gds &: layout/newt_strings.py analog/newt_substring.spice analog/newt_calstring.spice
+	@mkdir -p $(@D)
+	$(LAYOUT_PYTHON) layout/newt_strings.py $(@D)
+
 # The layout picture in doc/, made from the GDS and committed
-layout-picture: build/gds/newt_cdac.gds
+layout-picture: build/gds/newt_cdac.gds build/gds/newt_substring.gds build/gds/newt_calstring.gds
 	$(LAYOUT_PYTHON) layout/picture.py build/gds/newt_cdac.gds doc/newt_cdac_layout.png
+	$(LAYOUT_PYTHON) layout/picture.py build/gds/newt_substring.gds doc/newt_substring_layout.png
+	$(LAYOUT_PYTHON) layout/picture.py build/gds/newt_calstring.gds doc/newt_calstring_layout.png
 
 # One bench at one corner: make wake CORNER=ss_cold
 $(BENCHES): all

@@ -95,6 +95,21 @@ Coarse tree and lone pfets missed settling
   tree and shortened the string's segments from 4.5 to 3.0 um (170 to 124 kohm, 5.9 to 8 uA),
   which speeds up the string's own recovery: 0.037 LSB at ss_cold.
 
+Drawn strings missed settling
+  The first drawn strings (layout/newt_strings.py) pass DRC and LVS, but their extracted
+  netlists settle far slower than the schematics. In the strings deck at tt the worst error
+  28 ns after a code change was 0.16 LSB on the calDAC string and 0.079 LSB on the SUB string,
+  against 0.011 and 0.0067 LSB on the schematics, and at ss_cold 0.36 and 0.22 LSB. The settle
+  bench of the whole DAC read 0.194 LSB at tt. The worst step is again 31 to 32: the newly
+  connected group and tree nodes carry a stale level (PI1 sat at 0.97 V), pull tap 32 down by
+  70 mV and recover along the string with a time constant of about 12 ns. Deleting the extracted
+  capacitors of the group, tree and output nodes alone brought the calDAC string back to 0.046
+  LSB, while deleting those of the taps changed almost nothing. The group nodes carry 12 to 31
+  fF (PG7 31 fF, 20 of them coupling to the leaf gate lines FS and FB, whose lanes run beside the
+  group lanes and cross the group tracks). Shielding the path tracks from the gate tracks with a
+  VSSA track, placing each tree gate over its groups, doubling the path track pitch and labelling
+  the outputs at the tree kept the calDAC figure between 0.12 and 0.18 LSB. Not fixed yet.
+
 Sampler
 -------
 
