@@ -108,7 +108,34 @@ Drawn strings missed settling
   fF (PG7 31 fF, 20 of them coupling to the leaf gate lines FS and FB, whose lanes run beside the
   group lanes and cross the group tracks). Shielding the path tracks from the gate tracks with a
   VSSA track, placing each tree gate over its groups, doubling the path track pitch and labelling
-  the outputs at the tree kept the calDAC figure between 0.12 and 0.18 LSB. Not fixed yet.
+  the outputs at the tree kept the calDAC figure between 0.12 and 0.18 LSB.
+
+  We then tried circuit changes on the extracted netlist at ss_cold, where the calDAC string
+  read 0.37 LSB. Segments twice as wide (1.41 um at the same length) brought it to 0.22 LSB and
+  segments four times as wide only to 0.19 LSB, so the string was not the whole story. The worst
+  steps were then 1 to 52 and 5 to 57: the tree switched at once, but the new leaf turned on
+  about 10 ns later, because each leaf gate line carries about 140 fF of wiring and the first
+  decoders were sized for the schematic. In the meantime the output settled through the old
+  leaf of the new group. Decoders three times as strong and selector gates twice as wide,
+  together with the 1.41 um segments, gave 0.089 LSB. The worst step was again 31 to 32.
+
+  Next we moved the leaf gate lines into their own channel between the string and the leaves.
+  The gates are now contacted on the string side and the drains on the tree side, so no gate
+  line runs beside or across a group, tree or output net. The group nodes fell from 16 to 21 fF
+  to 8 to 10 fF, PI1 from 30 to 19 fF and BPCAL from 24 to 17 fF, and most steps got faster, but
+  31 to 32 stayed at 0.09 LSB. There both sides connect to tap 32 at once, and the charge
+  of their stale paths (about 45 fF each, PI1 still at 0.97 V) lifts the middle of the string by
+  60 mV. The string then recovers with a time constant of about 9 ns. Note that the tap lanes now
+  cross the gate channel, which adds about 200 fF between the taps and the gate lines. This
+  coupling did not set the worst step.
+
+  The fix is a lower string resistance at the same matching. The calDAC segments are now
+  1.41 um by 1.5 um. That is the area of the first 0.69 um by 3.0 um segments, so their mismatch
+  is unchanged, and it is a third of their resistance (0.62 kohm, 25 uA through the string at
+  tt). The SUB segments are 1.41 um by 21.5 um (12 uA), and both headers grew with their
+  strings. The strings configuration now reads 0.026 LSB (calDAC) and 0.022 LSB (SUB) at
+  ss_cold, extracted, and the settle bench of the whole DAC reads 0.019 LSB at tt and 0.024 LSB
+  at ss_cold with both strings extracted.
 
 Sampler
 -------

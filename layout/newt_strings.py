@@ -238,8 +238,8 @@ def tap_strip(x0, x1, y0, kind):
 
 # Channels
 class Channel:
-    """Horizontal met2 tracks, one a net, between a leaf band (met1 lanes from below) and a logic
-    row (met3 lanes from above)."""
+    """Horizontal met2 tracks, one a net, reached by met1 lanes from a leaf band and met3 lanes
+    from a logic row."""
 
     def __init__(self, nets, y0):
         self.nets = list(dict.fromkeys(nets))
@@ -283,12 +283,13 @@ class Channel:
 
 
 # Leaf bands
-def leaf_bands(leaves):
-    """One-hot leaves over the string, nfet band then pfet band, each slot's nfet left of its tap
-    lane and pfet right of it. Returns the channel nets and the lanes to draw into it."""
+def leaf_bands(leaves, base):
+    """One-hot leaves over the gate channel, nfet band then pfet band, each slot's nfet left of
+    its tap lane and pfet right of it. Gates are contacted below, towards the gate channel, and
+    drains above, towards the tree. Returns the lanes to draw into the two channels."""
     wn = max([d.w for _, d in leaves.items() if d.kind == "n"] + [0.42])
     wp = max([d.w for _, d in leaves.items() if d.kind == "p"] + [0.42])
-    yn0 = 0.6
+    yn0 = base + 0.53 + 0.25
     nwell0 = yn0 + wn + 0.9
     yp0 = nwell0 + 0.3
     strip_y0 = yp0 + wp + 0.53 + 0.3
@@ -299,12 +300,12 @@ def leaf_bands(leaves):
         xs = slot_x(slot)
         if kind == "n":
             x0 = xs - LEAF_JOG + 0.145 - device.width()
-            anchors = device.draw(x0, yn0, +1, LEAF_JOG)
+            anchors = device.draw(x0, yn0, -1, LEAF_JOG)
             # The strip runs drain, gate, source from left to right, so the source anchor is
             # the first one and lands on the tap lane.
         else:
             x0 = xs + LEAF_JOG - 0.145
-            anchors = device.draw(x0, yp0, +1, LEAF_JOG)
+            anchors = device.draw(x0, yp0, -1, LEAF_JOG)
         for net, x, y in anchors:
             if abs(x - xs) < 1e-6:
                 top_anchor[slot] = max(top_anchor.get(slot, 0), y)
@@ -380,27 +381,33 @@ def column_x(column):
 
 
 # String
-def string(segments, length):
+def string(segments, length, width):
     """Segments side by side, current upwards in each, a dummy at both ends, inside a substrate
     ring. Each tap's return wire runs down the slot right of its segment. Returns the string's
     half height."""
     count = len(segments)
     half = length / 2 + HEAD
+    edge = width / 2
+    slots = max(1, int((width + 0.1) / 0.71 + 1e-6))
+    columns = max(2, int((width - 0.27) / 0.36 + 1e-6) + 1)
     for column in range(count + 2):
         x = column_x(column)
-        box(POLY, x - 0.345, -half, x + 0.345, half)
-        box(POLY_RES, x - 0.345, -length / 2, x + 0.345, length / 2)
+        box(POLY, x - edge, -half, x + edge, half)
+        box(POLY_RES, x - edge, -length / 2, x + edge, length / 2)
         for direction in (1, -1):
             inner = direction * length / 2
             outer = direction * (length / 2 + 2.0)
-            box(LICON, x - 0.095, inner, x + 0.095, outer)
-            box(LI, x - 0.345, inner - direction * 0.08, x + 0.345, direction * half)
+            for i in range(slots):
+                slot = x + (i - (slots - 1) / 2) * 0.71
+                box(LICON, slot - 0.095, inner, slot + 0.095, outer)
+            box(LI, x - edge, inner - direction * 0.08, x + edge, direction * half)
             for i in range(6):
                 y = direction * (length / 2 + 0.095 + i * 0.36)
-                for dx in (-0.18, 0.18):
-                    centred(MCON, x + dx, y, 0.17, 0.17)
-            box(MET1, x - 0.295, inner - direction * 0.055, x + 0.295, direction * (half - 0.03))
-    left, right = column_x(0) - 0.345, column_x(count + 1) + 0.345
+                for j in range(columns):
+                    centred(MCON, x + (j - (columns - 1) / 2) * 0.36, y, 0.17, 0.17)
+            box(MET1, x - edge + 0.05, inner - direction * 0.055, x + edge - 0.05,
+                direction * (half - 0.03))
+    left, right = column_x(0) - edge, column_x(count + 1) + edge
     box(RPM, left - 0.29, -half - 0.2, right + 0.29, half + 0.2)
     box(PSDM, left - 0.11, -half - 0.11, right + 0.11, half + 0.11)
     box(NPC, left - 0.095, -half - 0.095, right + 0.095, half + 0.095)
@@ -447,6 +454,7 @@ def build(name, ports):
     devices = read_devices(name)
     segments = [d for d in devices if d[0].startswith("XR")]
     length = segments[0][3]["l"]
+    width = segments[0][3]["w"]
     count = len(segments)
 
     def strip_of(device):
@@ -504,16 +512,24 @@ def build(name, ports):
 
     # String
     origin_y, sign = 0.0, 1
-    ring_y1, ring_x0, ring_x1 = string(segments, length)
+    ring_y1, ring_x0, ring_x1 = string(segments, length, width)
 
-    # Both sides: leaves, channel, tree row, channel, decoder row
+    # Both sides: gate channel, leaves, channel, tree row, channel, decoder row
     trunk_nets = {}
     channels = []
     frames = {}
     right = ring_x1
     for side in ("P", "N"):
         origin_y, sign = (ring_y1 + 0.3, 1) if side == "P" else (-ring_y1 - 0.3, -1)
-        lanes, top_anchor, band_top = leaf_bands(leaves[side])
+        gate_nets = sorted({net for device in leaves[side].values() for net in device.gates},
+                           key=net_order)
+        gate_channel = Channel(gate_nets, 0.3)
+        lanes, top_anchor, band_top = leaf_bands(leaves[side],
+                                                 gate_channel.y0 + gate_channel.height())
+        for net, x, y in lanes:
+            if net in gate_nets:
+                gate_channel.met1_lane(net, x, y)
+        lanes = [lane for lane in lanes if lane[0] not in gate_nets]
 
         # Each tree gate sits over the leaves of the node that it passes on
         where = {}
@@ -557,7 +573,7 @@ def build(name, ports):
                                                decoder_channel)
         # The VSSA track runs the whole channel to shield the selected path from the gate lines
         tree_channel.reach("VSSA", max(high for _, high in tree_channel.ends.values()))
-        for channel in (tree_channel, decoder_channel):
+        for channel in (gate_channel, tree_channel, decoder_channel):
             channel.draw()
             frames[id(channel)] = (origin_y, sign)
             channels.append(channel)
