@@ -50,7 +50,8 @@ build/benches/wake_host.vec build/benches/wake_times.spice &: meas/hostvec.py
 # Drawn leaves, through KLayout's Python module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-DRAWN := newt_cdac newt_sampler newt_preamp newt_latch newt_bias
+DRAWN := newt_cdac newt_sampler newt_preamp newt_latch newt_bias \
+         newt_substring newt_calstring
 
 gds: $(DRAWN:%=build/gds/%.gds)
 
@@ -65,6 +66,10 @@ build/gds/newt_sampler.gds: layout/newt_sampler.py
 build/gds/newt_preamp.gds build/gds/newt_latch.gds build/gds/newt_bias.gds &: layout/newt_comparator.py
 	@mkdir -p $(@D)
 	$(LAYOUT_PYTHON) layout/newt_comparator.py $(@D)
+
+build/gds/newt_substring.gds build/gds/newt_calstring.gds &: layout/newt_strings.py analog/newt_substring.spice analog/newt_calstring.spice
+	@mkdir -p $(@D)
+	$(LAYOUT_PYTHON) layout/newt_strings.py $(@D)
 
 # The layout pictures in doc/, made from the GDS and committed
 layout-picture: $(DRAWN:%=build/gds/%.gds)
