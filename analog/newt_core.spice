@@ -58,10 +58,10 @@ CWBP5 BP5 VSSA 8f
 CWBN5 BN5 VSSA 8f
 CWBP4 BP4 VSSA 8.5f
 CWBN4 BN4 VSSA 8.5f
-CWBPSUB BPSUB VSSA 8.5f
-CWBNSUB BNSUB VSSA 8.5f
-CWBPCAL BPCAL VSSA 8.5f
-CWBNCAL BNCAL VSSA 8.5f
+CWBPSUB BPSUB VSSA 2f
+CWBNSUB BNSUB VSSA 2f
+CWBPCAL BPCAL VSSA 2f
+CWBNCAL BNCAL VSSA 2f
 CWOUTP OUTP VSSA 2f
 CWOUTN OUTN VSSA 2f
 CWNBIAS NBIAS VSSA 2f
@@ -70,22 +70,22 @@ CWNBIAS NBIAS VSSA 2f
 CWSAMP SAMP VSSA 2f
 CWLAT LATCH VSSA 6f
 CWRST RST_TOP VSSA 7.9f
-CWPD PD VSSA 13.8f
+CWPD PD VSSA 3.1f
 CWD5 D5 VSSA 10f
 CWD4 D4 VSSA 10f
 CWD3 D3 VSSA 10f
 CWD2 D2 VSSA 10f
 CWD1 D1 VSSA 10f
 CWD0 D0 VSSA 10f
-CWK3 K3 VSSA 10f
-CWK2 K2 VSSA 10f
-CWK1 K1 VSSA 10f
-CWK0 K0 VSSA 10f
-CWC5 C5 VSSA 10f
-CWC4 C4 VSSA 10f
-CWC3 C3 VSSA 10f
-CWC2 C2 VSSA 10f
-CWC1 C1 VSSA 10f
-CWC0 C0 VSSA 10f
+CWK3 K3 VSSA 2f
+CWK2 K2 VSSA 2f
+CWK1 K1 VSSA 2f
+CWK0 K0 VSSA 2f
+CWC5 C5 VSSA 2f
+CWC4 C4 VSSA 2f
+CWC3 C3 VSSA 2f
+CWC2 C2 VSSA 2f
+CWC1 C1 VSSA 2f
+CWC0 C0 VSSA 2f
 CWCOMP COMP VSSA 3.6f
 .ends newt_core

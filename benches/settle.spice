@@ -117,23 +117,24 @@ CTOPN TOPN VSSA 60f
 .ic v(TOPP)=0.9 v(TOPN)=0.9
 
 * Bottom-plate runs to the drivers and strings
-* The arrays are extracted and hold their own plate wiring, so only the runs outside them are added.
+* The arrays and strings are extracted and hold their own wiring, so only the runs between them are
+* added, as in the core.
 CWP9 BP9 VSSA 10f
 CWP8 BP8 VSSA 8f
 CWP7 BP7 VSSA 8f
 CWP6 BP6 VSSA 8f
 CWP5 BP5 VSSA 8f
 CWP4 BP4 VSSA 8.5f
-CWPSUB BPSUB VSSA 8.5f
-CWPCAL BPCAL VSSA 8.5f
+CWPSUB BPSUB VSSA 2f
+CWPCAL BPCAL VSSA 2f
 CWN9 BN9 VSSA 10f
 CWN8 BN8 VSSA 8f
 CWN7 BN7 VSSA 8f
 CWN6 BN6 VSSA 8f
 CWN5 BN5 VSSA 8f
 CWN4 BN4 VSSA 8.5f
-CWNSUB BNSUB VSSA 8.5f
-CWNCAL BNCAL VSSA 8.5f
+CWNSUB BNSUB VSSA 2f
+CWNCAL BNCAL VSSA 2f
 
 * Both strings step together, each step held for 80 ns. Step k starts at 150 ns + k * 80 ns.
 * Steps 0 to 5 are the full-scale and mid-scale ones (SUB 0-15-0, 7-8; CAL 0-63-0, 31-32). Steps 6 to 39

@@ -67,11 +67,11 @@ XLOAD COMP 0 0 VDDD VDDD COMPB sky130_fd_sc_hd__inv_1
 .nodeset v(xlat.hold)=0 v(xlat.holdb)={vdd}
 
 * Wire loads as in the core
-CWTOPP TOPP 0 5f
-CWTOPN TOPN 0 5f
-CWOUTP OUTP 0 5f
-CWOUTN OUTN 0 5f
-CWNBIAS NBIAS 0 10f
+CWTOPP TOPP 0 2f
+CWTOPN TOPN 0 2f
+CWOUTP OUTP 0 2f
+CWOUTN OUTN 0 2f
+CWNBIAS NBIAS 0 2f
 
 * Controls through the logic buffers
 * The preamp's SAMP is referred to the logic supply, so that the control block can park it
