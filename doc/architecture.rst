@@ -201,7 +201,7 @@ newt_substring          16-segment res_high_po string with an lvt header; P tap 
                         each through a one-hot gate a tap and a two-level tree of group gates;
                         a gate is an nfet alone up to 0.69 V, a pfet alone from 0.88 V, and a
                         transmission gate in between
-newt_calstring          the same with 64 segments of 1.94 kohm, P tap c and N tap 64 - c, a
+newt_calstring          the same with 64 segments of 0.62 kohm, P tap c and N tap 64 - c, a
                         three-level group tree, and a pfet alone from 0.94 V
 newt_preamp             lvt NMOS pair, res_high_po loads, tail mirrored from the bias; the tail
                         is open and the common source lifted while samp is high
@@ -281,8 +281,7 @@ and the weights of bits 5, 4 and SUB, which are not calibrated, against their id
 (small-signal transfers on the extracted array with a 60 fF top-plate load, without mismatch).
 Every bench of signoff/newt.toml simulates both arrays from this extraction. The extraction adds
 about 0.8 fF of met4-to-met3 coupling per unit from the bottom plates to TOP, which scales every
-weight alike, and about 15 fF from TOP to VSSA. The wire loads left in analog/newt_core.spice are
-the runs outside the array.
+weight alike, and about 15 fF from TOP to VSSA.
 
 Comparator layout
 -----------------
@@ -329,11 +328,45 @@ signoff/sampler.toml checks the cell: DRC in KLayout and Magic, LVS, and the sam
 0.9 V peak and 480 kHz with 25 held samples at tt, ss_cold and ff_hot, into 65 kit MIM units,
 71 fF of array wiring and 23 fF for the parked preamp on each top plate.
 
+String layout
+-------------
+
+layout/newt_strings.py draws both strings, each as one run of equal res_high_po segments side by
+side, every segment straight and with a dummy at each end of the run, tied to the p-tap guard
+ring round it. The current runs upwards in every segment and each tap's wire comes down the slot
+beside its segment, so the taps are in order along the run and their wires are alike. The P
+selector's leaves sit in a row above the run and the N selector's below it, one slot a tap. The
+leaf gate lines run in a channel of their own between the run and the leaves, with the gates
+contacted on the string side and the drains on the far side, so no gate line runs beside or
+across a group, tree or output net. Beyond the leaves come a track channel, the tree row with
+the header, and the decoder row. The SUB string is 8803 um2 and the calDAC string 26735 um2,
+most of it track channels.
+
+.. image:: newt_calstring_layout.png
+
+The first drawing missed 28 ns settling by a factor of two: the group and tree wiring of a newly
+selected path holds an old level and pulls the tap down when it connects (doc/failures.rst). The
+segments are now a third of their first resistance at the same area, so their matching is
+unchanged, and the decoders drive the wired gate lines three times as hard. signoff/strings.toml
+checks both cells: DRC in KLayout and Magic, LVS, and without mismatch at tt, ss_cold and ff_hot
+the SUB taps against k VREF/16, the calDAC taps against the line through its ends, and each
+string's worst error 28 ns after a code change into one unit's bottom plate with its wiring.
+
+Simulated wiring
+----------------
+
+Every leaf but the drivers is drawn, and every bench of signoff/newt.toml simulates the drawn
+leaves from their extraction (capacitance only), with the kit's junctions of the drawn devices.
+The runs between the blocks are still estimated in analog/newt_core.spice. Each estimate first
+stood for the whole net, so a net that enters a drawn leaf now keeps only the estimate less what
+the leaves extract on it, and never less than 2 fF. The drivers' bottom-plate runs keep their
+8 to 10 fF. The block decks (settle, topnode) carry the same runs.
+
 Simulation
 ----------
 
-The whole converter is simulated in ngspice with every analog block on transistors and the
-arrays extracted. The sequencer runs inside ngspice through the XSPICE d_cosim model, compiled
+The whole converter is simulated in ngspice with every analog block on transistors, the drivers
+on their schematic and every other leaf extracted from its drawn layout. The sequencer runs inside ngspice through the XSPICE d_cosim model, compiled
 by Verilator through ngspice's vlnggen script, with one input vector and two output vectors of
 31 and 12 bits (vlnggen's shim reads bit 31 and up of an output port wrongly). The host pins come
 from a d_source vector file that meas/hostvec.py writes. Bridge edges are set in every deck.
@@ -507,9 +540,11 @@ Changes from the plan
 - The string selectors have one-hot gates at the taps and a binary tree of group gates, instead
   of a full binary tree, because a full tree hung about 2 pF of closed gates on the calDAC
   string and missed 28 ns settling. Each gate is a single nfet or pfet where the levels that it
-  passes allow. This takes the strings from 566 to 361 transistors. The calDAC string's segments
-  are 1.94 kohm (8 uA) instead of about 2.7 kohm, so that the string recovers from the
-  selectors' kick within the 28 ns.
+  passes allow. This takes the strings from 566 to 361 transistors. The strings are also stiffer
+  than planned, because the drawn selectors carry about 50 fF of wiring on each selected path
+  and the string must recover from their kick within the 28 ns. The calDAC string's segments
+  are 0.62 kohm (40 kohm in all, 25 uA at tt) and the SUB string's 5.2 kohm (84 kohm, 12 uA),
+  against the plan's two strings of about 6 uA.
 - rst_n sets cal_aborted whether or not a calibration was running, because no state survives a
   reset that could tell.
 - The top-plate reset lasts two clocks in each null, where the plan has one.

@@ -134,7 +134,7 @@ Host duties
 - Turn the bias current off while pd is high. The IBIAS pin is pulled to VSSA in power-down, so
   a bias left on flows to ground and is not counted in the power-down current below.
 - Keep VREF at 1.0 V within 1 ohm of source impedance, decoupled at the pin, and keep it on in
-  power-down if the wake-up time below is to hold. The strings draw about 12 uA from VREF in
+  power-down if the wake-up time below is to hold. The strings draw about 37 uA from VREF in
   conversion and the drivers draw charge at every bit decision.
 - Drive each input from 50 ohm or less at 0.9 V +-0.1 V common mode. The sampler tracks for five
   clocks (312 ns) with a time constant of about 0.27 ns.

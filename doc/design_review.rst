@@ -35,7 +35,7 @@ First review of the plan
      - Standard-Vt switches and drivers have no overdrive between 0.73 V and VREF at ss_cold, and
        the SUB levels crawl.
      - Every VREF-domain switch and driver is lvt with the PMOS n-well on VREF. The SUB header is
-       about 0.4 kohm at ss_cold.
+       under 0.2 kohm at ss_cold.
      - settle bench (rows string_settling and sub_string_levels, every corner); convert inputs
        with codes ending in SUB 15, 13, 2 and 1; convert_corners at ss_cold.
    * - R3
@@ -193,7 +193,7 @@ Review of the plan as built
      - minor
      - A SUB header of 1.2 kohm against a 20 kohm string gives 0.85 LSB of DNL at every 16th
        code.
-     - Already handled: the SUB string is 171 kohm and its header about 0.4 kohm at ss_cold.
+     - Already handled: the SUB string is 84 kohm and its header under 0.2 kohm at ss_cold.
      - sub_string_levels row (0.033 LSB at ss_cold).
    * - N7
      - minor

@@ -16,10 +16,11 @@ rounding can move a term by a quarter LSB or more, so the calibration record bel
 the engine as it was then.
 
 All four records ran before the strings' selectors became single-device gates with a tree of
-group gates and the calDAC string's segments went from about 2.7 to 1.94 kohm, and before the
-model runs moved from Icarus to Verilator, and none of them was run again on those sources. The
-two linearity records therefore carry the old strings' taps, and only the CI runs (20 seeds a
-corner) cover the new strings.
+group gates, before the comparator, the sampler and both strings were drawn (with the strings'
+segments at a third of their first resistance), and before the model runs moved from Icarus to
+Verilator, and none of them was run again on those sources. The two linearity records
+therefore carry the old strings' taps on schematic blocks, and only the CI runs (20 seeds a
+corner) cover the drawn blocks.
 
 Calibration on transistors
 --------------------------
