@@ -6,8 +6,8 @@ NEWT wake-up bench: terms loaded, conversions, pd with the clock stopped, releas
 .include $ROOT/build/benches/wake_times.spice
 
 * Most devices of the strings and the boundary cells sit still through a clock, and bypass skips
-* their evaluation. Together with xtrtol=2 below (ngspice cuts trtol to 1 for a deck with XSPICE
-* devices otherwise) the run takes a third less time. At tt the codes, wake time and active
+* their evaluation. Together with xtrtol=3 below (ngspice cuts trtol to 1 for a deck with XSPICE
+* devices otherwise) the run takes about 40 percent less time. At tt the codes, wake time and active
 * current stay the same and the power-down current moves by a few percent, as it does with any
 * change of the time steps. Bypass can move a decision whose input sits close to a code edge;
 * doc/architecture.rst gives the cases.
@@ -23,7 +23,7 @@ VINN_SRC vinn_s 0 {0.9 - vin_diff / 2}
 
 .control
 save i(VDDA_SRC) i(VREF_SRC) i(VDDD_SRC) dvalid_a q9_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a q0_a
-set xtrtol=2
+set xtrtol=3
 tran 1n $&stop_time 0 5n
 let isupply = -i(VDDA_SRC) - i(VREF_SRC)
 let iactive = isupply - i(VDDD_SRC)

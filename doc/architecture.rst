@@ -378,10 +378,13 @@ build/benches/wake_times.spice, which meas/hostvec.py writes together with the v
 command benches (convert, overload, calnull and the calibration record) write their decks around
 the same two files, so only the stimulus differs between them.
 
-The conversion decks run with ngspice's bypass option and xtrtol=2. Between clock edges most
+The conversion decks run with ngspice's bypass option and xtrtol=3. Between clock edges most
 transistors of the strings and boundary cells sit still, and bypass skips their evaluation.
-ngspice also cuts the truncation tolerance to 1 in any deck with XSPICE devices, and xtrtol=2
-halves that cut. Together they take a third off each run. At tt the wake run gives the same
+ngspice also cuts the truncation tolerance to 1 in any deck with XSPICE devices, where an
+analog deck keeps 7, and xtrtol=3 sets it to 3. Bypass with xtrtol=2 took a third off each run.
+With the drawn blocks extracted, xtrtol=3 took another 15 percent off, and the convert run at
+tt gave the same codes, inl8 and weights within 0.004 LSB for the nominal circuit and both
+mismatch seeds, and the wake run the same codes and wake time. At tt the wake run gives the same
 codes and wake time, and the active current within about 0.1 percent, with and without them
 (runs on an earlier cut of the strings), and its power-down
 current, an average of a few nanoamperes, moves by a few percent, as it also does with xtrtol
@@ -390,7 +393,7 @@ convert run at the nominal tt corner they moved the code of 0.85 V by one, with 
 not with xtrtol=2 alone. On an earlier cut of the strings at ff_hot they moved two of eight codes
 (-0.47 V and 0.85 V). The model agreed with the transistors within one LSB, the limit of model_agreement,
 with and without them, and inl8 at tt grew from 0.24 to 0.42 LSB. The
-weights run keeps every device evaluated (xtrtol=2 only), because its readings are millivolt
+weights run keeps every device evaluated (xtrtol=3 only), because its readings are millivolt
 steps at balance. The charge and thd decks, whose strings sit still, use bypass at their tight
 tolerances; their figures moved by under 0.001 LSB and under 1 dB at -100 dBc.
 

@@ -537,7 +537,66 @@ fresh reviewer with the specification and the plan only. Its findings:
      - minor
      - Drawing the sampler would move the thd deck onto the extracted sampler, while the
        specification's row is on the schematic.
-     - For the drawing of the comparator, sampler and strings, which is not built yet: the
-       extracted figure is the stricter one and says so, and the schematic figure stays
-       available from ``signoff sim --schematic``.
-     - Not built yet.
+     - Fixed: the thd deck simulates the extracted sampler (with the other drawn leaves), and
+       the sampler_thd row is judged on that figure, which the README and the datasheet mark as
+       extracted. The schematic figure stays available from ``signoff sim --schematic`` and
+       the datasheet gives both. The locked row's own description still reads "schematic",
+       which only the lock's owner can change. CPU is recounted with the drawn blocks in the
+       README.
+     - thd row at every corner; signoff/sampler.toml's own THD row on the extracted sampler
+       alone at tt, ss_cold and ff_hot.
+
+Findings while drawing
+----------------------
+
+Drawing the comparator, the sampler and both strings, and simulating them extracted, showed the
+following. Each has its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - major
+     - The first drawn strings settled far slower than their schematics: 0.37 LSB (calDAC) and
+       0.22 LSB (SUB) at ss_cold 28 ns after a code change, and 0.194 LSB in the settle bench
+       at tt, against 0.1. The group, tree and output wiring of a newly selected path (about
+       50 fF) holds an old level and pulls the tap down when it connects, and the wired leaf
+       gate lines (about 140 fF each) turned a new leaf on 10 ns late.
+     - Fixed: the leaf gate lines have a channel of their own, the segments are a third of
+       their first resistance at the same area (the strings draw 37 uA instead of 14 at tt),
+       and the decoders are three times as strong.
+     - sub_settling and cal_settling rows (signoff/strings.toml, extracted); string_settling
+       row (settle bench, every corner).
+   * - D2
+     - minor
+     - The first drawn sampler coupled RST_TOP into TOPN only (0.08 fF) and SAMPB into TOPP
+       twice as much as into TOPN, which gave 0.096 mV of differential reset injection in the
+       top_reset bench at tt.
+     - Fixed: RST_TOP has a track away from the top plates, a grounded line separates the
+       shared controls from each half, and both inputs' stubs are alike.
+     - top_plate_reset row and its injection figure (top_reset bench, every corner).
+   * - D3
+     - minor
+     - With the extracted sampler the top-plate reset leaves about 0.1 uV, which the sign-off
+       command took for a figure printed without its unit prefix, so the row failed as not
+       measured.
+     - The top_reset bench lists its residue and injection as printed in mV.
+     - top_plate_reset row.
+   * - D4
+     - minor
+     - The drawn comparator has a systematic offset of 0.09 to 0.28 mV without mismatch, from
+       the layout alone (the schematic gives about 0.01 mV), and the extracted preamp couples
+       its inputs to the opposite outputs 0.1 to 0.15 fF unequally.
+     - None needed: the offset is calibrated out with the rest and stays inside the quarter-LSB
+       step that the calibration nulls keep in hand. A planted layout fault for the row was
+       tried and not kept: a load segment drawn 1 um short is refused by LVS before any row
+       runs, and a clock branch along one latch input adds 0.3 fF and 0.06 mV only.
+     - systematic_offset row (signoff/comparator.toml, extracted, max 0.4 mV);
+       comparator_offset_corners row with mismatch.
+

@@ -341,3 +341,22 @@ Rules missed in the first drawings
   0.19 um from p diffusion where 0.235 um is needed. The pads now match the line widths, the
   implant is closed between the rings and along each logic row, and PMOS gate contacts sit
   0.32 um from the diffusion.
+
+Simulation cost of the drawn blocks
+-----------------------------------
+
+CI over its CPU budget with the drawn blocks
+  The first clean-clone CI run with the comparator, the sampler and both strings extracted took
+  220.2 CPU-minutes, against 164.0 before and a budget of 180. Every bench that holds a drawn
+  block grew by 30 to 70 percent. A profile of the wake deck at tt (one thread, KLU) gave 100 s
+  with every drawn leaf on its schematic, 117 s with only the strings on their schematic and
+  150 s with all of them extracted. The extracted strings add about 2800 capacitors (2.8 pF of
+  wiring on the calDAC string), and a run without them took 121 s, while dropping only those
+  under 0.1 fF saved 5 percent. Three attempts at the cost in the layout and the benches did not
+  pay. A VSSA shield over the strings' gate channel cut the calDAC string's capacitors from
+  2290 to 1720 but added 15 to 30 fF to every leaf gate line, and settling at ss_cold grew from
+  0.026 to 0.035 LSB. Fewer, wider header fingers saved nine MOSFETs and no measurable time.
+  Bypass in the offset deck took 18 percent off a run but moved the ff_hot offset by four bins
+  of the search (0.28 to 0.16 mV). What did pay is xtrtol=3 in the conversion decks in place of
+  2: about 15 percent off each whole-converter run, with the same codes in the convert and
+  wake runs at tt.

@@ -149,7 +149,7 @@ HARNESS = ["benches/harness.spice", "benches/harness_seq.spice"]
 # Simulator settings of the harness decks, as benches/wake.spice explains them. The weights run
 # reads millivolt steps at balance and keeps every device evaluated, so it takes no bypass.
 BYPASS = ".options bypass=1"
-TRUNCATION = "set xtrtol=2"
+TRUNCATION = "set xtrtol=3"
 
 
 def copy_harness(root, folder):

@@ -130,8 +130,8 @@ install because CI makes no plots).
 
 | Folder | Contents |
 |---|---|
-| analog/ | one leaf cell a file, and newt_core.spice, which wires them with the boundary cells and wire loads |
-| layout/ | the klayout.db script that draws one side's capacitor array, and the script of its picture |
+| analog/ | one leaf cell a file, and newt_core.spice, which wires them with the boundary cells and the estimated runs between them |
+| layout/ | the klayout.db scripts that draw the drawn leaves (newt_cdac, newt_comparator for the preamp, latch and bias, newt_sampler, newt_strings for both strings), and the script of their pictures |
 | rtl/ | the sequencer (newt_seq), its calibration engine (newt_cal), term registers, correction adder and clock gate, and the d_cosim wrapper |
 | model/ | the real-number model of the analog core (newt_core_model) and the top module that runs it around the sequencer for the linearity, sndr and convert benches |
 | tb/ | the sequencer's self-checking testbench around the model, and its reset test (Icarus) |
@@ -139,7 +139,7 @@ install because CI makes no plots).
 | benches/ | ngspice decks of the benches and the shared whole-converter harness |
 | meas/ | measurement and bench-generation code (host vectors, codes, best line, weights, THD, wake time, calibration nulls, charge residue and step, the model's block runs and parameters, DNL and INL, SNDR, the linearity records, the flow's report readers) |
 | tests/ | pytest tests of meas/, and tests/faults/ with the planted faults |
-| signoff/ | the sign-off configurations (newt.toml, and cdac.toml for the drawn array), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (newt.toml for the converter, and cdac.toml, comparator.toml, sampler.toml and strings.toml for the drawn leaves), the locked limits and the pending list |
 | crossings/, records/ | configurations of the records that run outside CI (`make crossings`, `make calibrate`) |
 | doc/ | the datasheet, the design description, the design review, the design failures, the records, and the script of the datasheet's plots |
 
@@ -185,7 +185,7 @@ one bench at one corner beside a run without it:
 | Change | Benches | Saving |
 |---|---|---|
 | String selectors of single nfets or pfets where the levels allow, and a tree of group gates: 361 string transistors instead of 566 | every deck with the strings | about 30 % of a whole-converter run |
-| ngspice's bypass option and xtrtol=2 (doc/architecture.rst, "Simulation") | wake, convert, overload, calnull; bypass alone in charge, thd and topnode | about a third of a whole-converter run, a sixth of the others |
+| ngspice's bypass option and xtrtol=3 (doc/architecture.rst, "Simulation") | wake, convert, overload, calnull; bypass alone in charge, thd and topnode | about a third of a whole-converter run, a sixth of the others |
 | 25 held samples of an exactly 480 kHz sine instead of 64 at 484 kHz | thd, sndr | 28 instead of 67 simulated us in the thd deck |
 | The model run compiled by Verilator instead of run in Icarus | linearity, sndr, convert | 17 s to under 1 s a model run |
 | Pin access reused from global routing, diode-only antenna repair, a looser floorplan | flow | 22 to 8 CPU-minutes |
