@@ -55,6 +55,8 @@ DRAWN := newt_cdac newt_sampler newt_preamp newt_latch newt_bias \
 
 gds: $(DRAWN:%=build/gds/%.gds)
 
+$(DRAWN:%=build/gds/%.gds): layout/sky130_layers.py
+
 build/gds/newt_cdac.gds: layout/newt_cdac.py
 	@mkdir -p $(@D)
 	$(LAYOUT_PYTHON) layout/newt_cdac.py $@

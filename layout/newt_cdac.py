@@ -12,22 +12,9 @@ import klayout.db as db
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/newt_cdac.gds"
 
-# Layers (sky130A.map)
-CAPM = (89, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-TAP = (65, 44)
-PSDM = (94, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-LABELS = {MET1: (68, 5), MET3: (70, 5), MET4: (71, 5)}
-PINS = {MET1: (68, 16), MET3: (70, 16), MET4: (71, 16)}
+from sky130_layers import (
+    CAPM, MET2, VIA2, MET3, VIA3, MET4, TAP, PSDM, LICON, LI, MCON, MET1, VIA1, LABELS, PINS
+)
 
 # Unit geometry, um
 UNIT = 3.0              # capm side, w = l = 3 as in the schematic

@@ -7,30 +7,10 @@ import klayout.db as db
 
 FOLDER = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
 
-# Layers (sky130A.map)
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-POLYRES = (66, 13)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-RPM = (86, 20)
-CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-LVTN = (125, 44)
-LABELS = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
-PINS = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
+from sky130_layers import (
+    NWELL, DIFF, TAP, POLY, POLY_RES, LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4,
+    RPM, CAPM, NSDM, PSDM, NPC, LVTN, LABELS, PINS
+)
 
 # Routing levels, from li up, with the cut below each and its pad on either side
 LEVELS = [LI, MET1, MET2, MET3, MET4]
@@ -163,7 +143,7 @@ class Cell:
         width = 1.0
         end = 2 * 2.08 + length
         place(POLY, 0, 0, width, end)
-        place(POLYRES, 0, 2.08, width, end - 2.08)
+        place(POLY_RES, 0, 2.08, width, end - 2.08)
         place(NPC, -0.095, -0.095, width + 0.095, end + 0.095)
         for v0, v1, c0, c1 in ((0, 2.16, 0.08, 2.08), (end - 2.16, end, end - 2.08, end - 0.08)):
             for uc in (0.28, 0.72):

@@ -11,28 +11,10 @@ import klayout.db as db
 
 OUTPUT_DIR = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
 
-# Layers (sky130A.map)
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-NPC = (95, 20)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-LVTN = (125, 44)
-LABELS = {MET1: (68, 5), MET2: (69, 5)}
-PINS = {MET1: (68, 16), MET2: (69, 16)}
+from sky130_layers import (
+    NWELL, DIFF, TAP, POLY, LICON, NPC, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, CAPM,
+    NSDM, PSDM, LVTN, LABELS, PINS
+)
 
 # Device geometry, um
 CONTACT_COLUMN = 0.36   # source or drain strip between gates, one licon wide

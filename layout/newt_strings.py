@@ -9,29 +9,14 @@ import klayout.db as db
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# Layers (sky130A.map)
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-POLY_RES = (66, 13)
-LICON = (66, 44)
-NPC = (95, 20)
-RPM = (86, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-LVTN = (125, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-MET2_LABEL = (69, 5)
-MET2_PIN = (69, 16)
-MET3_LABEL = (70, 5)
-MET3_PIN = (70, 16)
+from sky130_layers import (
+    NWELL, DIFF, TAP, POLY, POLY_RES, LICON, NPC, RPM, NSDM, PSDM, LVTN, LI, MCON, MET1, VIA1,
+    MET2, VIA2, MET3, LABELS, PINS
+)
+MET2_LABEL = LABELS[MET2]
+MET2_PIN = PINS[MET2]
+MET3_LABEL = LABELS[MET3]
+MET3_PIN = PINS[MET3]
 
 # Slots and lanes, um
 PITCH = 2.4           # one segment and one tap slot

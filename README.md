@@ -102,7 +102,7 @@ MIM mismatch of the kit's reference model (`make mim-margin`).
 The project needs these tools on the machine: `signoff`, the sign-off command that judges every
 row (only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is
 on the pending list), ngspice 45 with XSPICE and its vlnggen script, Verilator, Icarus Verilog,
-Magic and Netgen (which `signoff` uses for the drawn array and the flow bench for the routed
+Magic and Netgen (which `signoff` uses for the drawn leaves and the flow bench for the routed
 sequencer), KLayout (the kit's DRC deck on the routed sequencer), OpenROAD-flow-scripts under
 `$FLOW_HOME` with OpenROAD and Yosys, Python 3 with numpy and pytest, the klayout Python module,
 and the SKY130 PDK under `$PDK_ROOT`. Two commands do all the set-up on a
