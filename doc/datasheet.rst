@@ -10,8 +10,10 @@ about 1.1 us of waking, without calibrating again. It runs from 1.8 V (1.62 to 1
 
 Every figure on this page names the run that made it and says whether it comes from the
 real-number model, from the schematic (transistor netlists with the kit's junction areas and
-estimated wire loads) or from the extracted layout. Only the capacitor array is drawn and
-extracted; every bench that contains the array simulates it from that extraction.
+estimated wire loads) or from the extracted layout. The arrays, the comparator, the sampler and
+both strings are drawn and extracted (capacitance only), and every bench that contains them
+simulates them from that extraction. The drivers are simulated from their schematic, and the
+runs between the blocks are estimated.
 
 Block diagram
 -------------
@@ -146,10 +148,12 @@ Host duties
 Performance
 -----------
 
-Every figure below comes from the clean-clone CI run of commit 3fefac9, whose `signoff run` on
-signoff/newt.toml ended SIGNOFF PASS. "Transistors" means the whole converter or its blocks in
-ngspice, every analog block on its transistor schematic with both arrays extracted from the drawn
-layout. "Model" means the real-number model around the real sequencer, with every parameter
+Every figure below comes from the clean-clone CI run of commit b585317, whose `signoff run`
+ended SIGNOFF PASS on signoff/newt.toml and on the four configurations of the drawn leaves.
+"Transistors" means the whole converter or its blocks in ngspice, with every drawn leaf (the
+arrays, the comparator, the sampler and both strings) extracted from its layout, the drivers on
+their transistor schematic and the runs between the blocks estimated; "extracted" marks a block
+figure from the same netlists. "Model" means the real-number model around the real sequencer, with every parameter
 taken from block decks of the same corner and seed in the same run. Corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 95 C) and ff_hot (1.98 V, 95 C), resistors and
 capacitors high at the slow and low at the fast corners.
@@ -170,58 +174,58 @@ capacitors high at the slow and low at the fast corners.
      - transistors (wake)
    * - Power-down current, VDDA and VREF
      - at most 3 uA
-     - 0.0091 uA
+     - 0.0094 uA
      - ff_hot
      - transistors (wake)
    * - Active current at 1 MS/s, supply and reference
      - at most 700 uA
-     - 116.7 uA: 54.9 analog, VREF and boundary cells, 61.8 logic
+     - 146.0 uA: 84.2 analog, VREF and boundary cells, 61.8 logic
      - tt
      - transistors (wake) and the flow's power analysis
    * - Sampler THD into the DAC load, 0.9 V peak, 480 kHz
      - at most -66 dBc
-     - -99.4 dBc
+     - -94.9 dBc (schematic sampler: -99.7 dBc)
      - worst, ss_cold
-     - schematic (thd)
+     - extracted (thd)
    * - DNL after calibration, 20 mismatch seeds
      - within +-0.5 LSB
      - 0.20 LSB
-     - worst, ss_cold and ss_hot seed 11
+     - worst, tt seed 7
      - model (linearity)
    * - INL after calibration, 20 mismatch seeds
      - within +-1 LSB
      - 0.19 LSB
-     - worst, ff_hot seed 2
+     - worst, ss_cold seed 15
      - model (linearity)
    * - INL before calibration, reported
      - none
      - 0.38 LSB
-     - worst, tt seed 14
+     - worst, ff_hot seed 7
      - model (linearity)
    * - SNDR after calibration, 0.9 V-peak sine at 480.2 kHz
      - at least 56 dB (stretch 59)
-     - 61.0 dB
+     - 61.1 dB
      - worst, ff_hot
      - model (sndr)
    * - Comparator offset before calibration, reported
      - none
-     - 1.96 mV sigma
+     - 1.84 mV sigma
      - tt, 20 seeds
-     - transistors (offset)
+     - extracted (offset)
    * - Eight DC inputs, same terms, model against transistor codes
      - within +-1 LSB
-     - 1 LSB
+     - 0 LSB at tt, 1 LSB at the other corners
      - every corner
      - model and transistors (convert)
    * - Eight DC codes against their best line, own terms loaded
      - at most 1 LSB
-     - 0.42 LSB
+     - 0.30 LSB
      - tt
      - transistors (convert)
    * - The same with mismatch, two seeds a corner
      - at most 1 LSB
-     - 0.65 LSB
-     - worst, tt seed 2
+     - 0.58 LSB
+     - worst, ff_hot seed 2
      - transistors (convert)
    * - Logic testbench around the model, failed checks
      - 0
@@ -250,23 +254,23 @@ calibration noise on:
 =========  =========  =========  =========  ====================
 Corner     SNDR (dB)  SFDR (dB)  ENOB       Full scale (model)
 =========  =========  =========  =========  ====================
-tt         61.2       80.6       9.88       1.894 V
-ss_cold    61.2       82.8       9.87       1.904 V
-ss_hot     61.0       83.7       9.85       1.904 V
-ff_hot     61.0       82.2       9.85       1.882 V
+tt         61.3       82.8       9.88       1.887 V
+ss_cold    61.3       83.8       9.90       1.898 V
+ss_hot     61.2       84.0       9.87       1.898 V
+ff_hot     61.1       83.1       9.86       1.873 V
 =========  =========  =========  =========  ====================
 
-The comparator noise in these runs (85 to 166 uV rms) is an estimate from .noise of the preamp,
+The comparator noise in these runs (82 to 155 uV rms) is an estimate from .noise of the preamp,
 because ngspice's devices are silent in a transient. The model carries the sampling-charge step
 that the topnode deck measures at each corner and seed. DNL and INL are the worst over 20 seeds:
 
 =========  ================  ================  ==================
 Corner     DNL after (LSB)   INL after (LSB)   INL before (LSB)
 =========  ================  ================  ==================
-tt         0.15              0.18              0.38
-ss_cold    0.20              0.18              0.31
-ss_hot     0.20              0.17              0.28
-ff_hot     0.15              0.19              0.31
+tt         0.20              0.18              0.31
+ss_cold    0.15              0.19              0.31
+ss_hot     0.20              0.18              0.31
+ff_hot     0.15              0.17              0.38
 =========  ================  ================  ==================
 
 The kit's MIM mismatch (0.16 percent for one 3 x 3 um unit) leaves the array within 0.4 LSB of
@@ -280,10 +284,11 @@ Sampling charge
 ---------------
 
 The charge bench nulls the top plates at 11 inputs across the range and at 4 inputs just either
-side of 0 V (-0.75, -0.25, +0.25 and +0.75 LSB) at the track code, on the schematic with the
-extracted array. The residue of the first set from a straight line is at most 0.13 LSB (ff_hot)
-and the step of the second set at 0 V at most 0.0053 LSB (ff_hot), against own rows of 0.25 and
-0.15 LSB.
+side of 0 V (-0.75, -0.25, +0.25 and +0.75 LSB) at the track code, with the drawn leaves
+extracted. The residue of the first set from a straight line is at most 0.14 LSB (ff_hot) and
+the step of the second set at 0 V at most 0.0047 LSB (ff_hot), against own rows of 0.25 and
+0.15 LSB. With the sampler and the preamp on their schematics and the arrays extracted, the
+residue at tt reads 0.11 LSB, so most of it comes from the extracted arrays.
 
 Full scale and gain error
 -------------------------
@@ -294,20 +299,21 @@ top-plate capacitance at the sampling edge. It is reported and not trimmed.
 =========  ======  ===============  ===========
 Corner     eta     Full scale (V)   Gain error
 =========  ======  ===============  ===========
-tt         0.962   1.894            -5.3 %
-ss_cold    0.967   1.903            -4.8 %
-ss_hot     0.967   1.904            -4.8 %
-ff_hot     0.956   1.882            -5.9 %
+tt         0.959   1.888            -5.6 %
+ss_cold    0.964   1.898            -5.1 %
+ss_hot     0.965   1.900            -5.0 %
+ff_hot     0.951   1.872            -6.4 %
 =========  ======  ===============  ===========
 
 These come from the convert bench's line through eight DC codes on transistors (nominal runs).
-The offset of that line is 0.6 LSB at tt.
+The offset of that line is 0.5 LSB at tt.
 
 Current, figure of merit and area
 ---------------------------------
 
-At tt the analog blocks, the reference and the boundary cells draw 54.9 uA in conversion
-(transistors, wake bench). The routed sequencer, from the flow's power analysis at the typical
+At tt the analog blocks, the reference and the boundary cells draw 84.2 uA in conversion
+(transistors, wake bench), 37 uA of it through the two strings, whose segments were made stiffer
+when they were drawn. The routed sequencer, from the flow's power analysis at the typical
 Liberty corner with the activity of its routed netlist in Icarus, draws:
 
 ==============================================  ===========
@@ -322,14 +328,99 @@ The sequencer clock stops in power-down and the calibration engine and the term 
 clock-gated while idle, which took these from 140.9, 144.0 and 130.4 uA (a flow-bench run on the
 sequencer of commit b5bbbfe). Stopping the host clock in power-down removes the last 14.5 uA, which
 the host-port capture flops, the synchronisers and the status flops (13.9 uW) and the clock tree in
-front of the gates (11.3 uW) draw. The macro takes 210 uW at 1.8 V and 1 MS/s in conversion, with
-the reference's share counted at 1.8 V. With the ENOB of 9.85 at ff_hot, the worst corner, the
-Walden figure of merit P / (2^ENOB fs) is about 228 fJ per conversion step.
+front of the gates (11.3 uW) draw. The macro takes 263 uW at 1.8 V and 1 MS/s in conversion, with
+the reference's share counted at 1.8 V. With the ENOB of 9.86 at ff_hot, the worst corner, the
+Walden figure of merit P / (2^ENOB fs) is about 283 fJ per conversion step.
 
-Each capacitor array is 4591 um2 as drawn (two arrays, 9182 um2), and the placed and routed
-sequencer has a core of 28858 um2 with 1236 cells, clean against the kit's KLayout DRC deck and
-matched by Netgen against its netlist. The other analog blocks are not drawn, so no macro area is
-given.
+The drawn leaves take 48641 um2 (table below), and the placed and routed sequencer has a core of
+28858 um2 with 1236 cells, clean against the kit's KLayout DRC deck and matched by Netgen against
+its netlist. The drivers and the core's wiring are not drawn yet, so no macro area is given.
+
+Drawn blocks
+------------
+
+Every leaf but the drivers is drawn by a short klayout.db script in layout/ and signed off alone
+by its own configuration: DRC in the kit's KLayout deck and in Magic, LVS against its schematic,
+capacitance extraction, and its own rows at tt, ss_cold and ff_hot without mismatch. Every bench
+of the converter then simulates the extracted cells. The figures below come from the same
+clean-clone CI run; each schematic figure beside them is a ``signoff sim --schematic`` run of the
+same bench at the same corner.
+
+=====================  =========  =================================================================
+Cell                   Area um2   Drawing
+=====================  =========  =================================================================
+newt_cdac (two)        4591 each  65 units in a 5 x 13 common-centroid grid in a ring of 40 dummies
+newt_preamp            1641       pair as AA BBBB AA 5/0.6 lvt fingers with dummies in a guard
+                                  ring, loads interdigitated with dummies, caps mirrored, tail of
+                                  ten bias-unit fingers
+newt_latch             456        mirror-symmetric StrongARM with matched cross-overs, guard ring
+newt_bias              456        diode of two bias-unit fingers, straight isolation resistor
+newt_sampler           1368       two bootstrapped switches mirrored about the arrays' axis, each
+                                  switch, dummy and reset pfet beside its top-plate pin
+newt_substring         8803       16 segments in one run with end dummies, leaves in rows beside
+                                  their taps, gate lines in their own channel
+newt_calstring         26735      the same with 64 segments
+=====================  =========  =================================================================
+
+.. list-table:: Rows of the drawn blocks, extracted and schematic
+   :header-rows: 1
+   :widths: 36 12 26 26
+
+   * - Row
+     - Limit
+     - Extracted (tt, ss_cold, ff_hot)
+     - Schematic (tt, ss_cold, ff_hot)
+   * - Comparator offset without mismatch, larger of 0.9 and 1.0 V common mode
+     - at most 0.4 mV
+     - 0.107, 0.088, 0.283 mV
+     - 0.010, 0.029, 0.010 mV
+   * - Comparator decision time at 1 mV, latch clock to COMP
+     - at most 10 ns
+     - 1.29, 2.13, 0.97 ns
+     - 0.93, 1.49, 0.71 ns
+   * - Sampler THD alone, 0.9 V peak, 480 kHz, into the arrays and the parked preamp as capacitors
+     - at most -66 dBc
+     - -96.3, -90.3, -100.0 dBc
+     - -97.4, -92.0, -101.1 dBc
+   * - SUB taps against k VREF/16, settled
+     - at most 0.2 LSB
+     - 0.031, 0.033, 0.032 LSB
+     - the same
+   * - calDAC taps against the line through its ends, settled
+     - at most 0.125 LSB
+     - 0.00001, 0.00001, 0.00012 LSB
+     - the same
+   * - SUB string, error 28 ns after a code change
+     - at most 0.1 LSB
+     - 0.0082, 0.0218, 0.0046 LSB
+     - 0.0010, 0.0018, 0.0004 LSB
+   * - calDAC string, error 28 ns after a code change
+     - at most 0.1 LSB
+     - 0.0142, 0.0263, 0.0076 LSB
+     - 0.0005, 0.0012, 0.0004 LSB
+   * - Array, uncorrected weights of bits 5, 4 and SUB
+     - at most 0.2 LSB
+     - 0.033 to 0.047 LSB
+     - the row's reference
+
+The tap errors do not change with extraction, because it adds capacitance only. The strings'
+settling is slower extracted, by an order of magnitude, because the wiring of a newly selected
+path holds an old level (doc/design_review.rst, D1), and it is still a quarter of its limit at
+ss_cold. No bench simulates substrate coupling or wire resistance.
+
+.. image:: newt_preamp_layout.png
+
+The preamp as drawn: the loads on top, the input pair in its guard ring with the two band-limit
+caps beside it, the tail below it and the enable delay at the bottom.
+
+.. image:: newt_sampler_layout.png
+
+The sampler as drawn: the boost caps at both ends, the switch halves mirrored about the centre.
+
+.. image:: newt_calstring_layout.png
+
+The calDAC string as drawn: the run of 64 segments in the middle, the P leaves above and the N
+leaves below it, the trees and decoders beyond them.
 
 Curves
 ------
@@ -346,7 +437,8 @@ Spectrum of the model's codes at tt with every noise source on (sndr bench).
 .. image:: newt_mid_edge.png
 
 Displacement of the 511/512 code edge after calibration over 200 mismatch seeds at tt and at
-ss_hot (model, ``make linearity-yield``, seeds that CI never uses). Every seed meets the DNL and
+ss_hot (model, ``make linearity-yield``, seeds that CI never uses, run before the blocks were
+drawn; doc/records.rst says what has changed since). Every seed meets the DNL and
 INL rows; doc/records.rst has the record.
 
 .. image:: newt_wake.png
@@ -360,5 +452,5 @@ One side's capacitor array as drawn: 65 units in a 5 x 13 common-centroid grid i
 40 dummies.
 
 The plots are made by doc/plots.py from the run folders of that CI run, the histogram by
-meas/linearity_record.py in ``make linearity-yield``, and the layout picture by
+meas/linearity_record.py in ``make linearity-yield``, and the layout pictures by
 `make layout-picture`.

@@ -80,7 +80,7 @@ def wake_plot(folder, label, path):
     axis.set_ylabel("code")
     axis.grid(alpha=0.3)
     axis.legend(loc="lower left", fontsize=8)
-    axis.set_title("Wake-up, whole converter on transistors with the extracted arrays, tt")
+    axis.set_title("Wake-up, whole converter on transistors with the drawn leaves extracted, tt")
     axis.title.set_fontsize(9)
     footnote(figure, label)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
