@@ -115,10 +115,12 @@ ngspice's bypass option in the conversion decks (see Benches) can move a decisio
 sits close to a code edge, so the model agreement reads 1 LSB at three corners
 (doc/architecture.rst, "Simulation").
 
-The whole CI took 184.8 CPU-minutes in that run, 27 minutes on eight cores. That is over the 180
-that the project holds itself to, so it stands in signoff/pending; a 2-core machine still
-finishes it in about 92 minutes, inside CI's 120. The same work varies by about 5 percent from
-run to run on this machine. The extracted leaves cost about half again in every bench that
+The whole CI took 184.8 CPU-minutes in that run, 27 minutes on eight cores. A second clean-clone
+run, of commit 14d1ffd, which adds only these docs, the pending row and the layers table,
+gave the same table, all five faults caught, and 196.8 CPU-minutes in 30 minutes. Both are over
+the 180 that the project holds itself to, so the item stands in signoff/pending; a 2-core
+machine still finishes either in under 100 minutes, inside CI's 120. The same work varies by
+about 5 percent from run to run on this machine. The extracted leaves cost about half again in every bench that
 holds them (doc/failures.rst, "Simulation cost of the drawn blocks"), and xtrtol=3 in the
 conversion decks took back most of it: the first run with the drawn blocks took 220.2
 CPU-minutes, with another job's runs on the machine beside it.
