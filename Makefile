@@ -55,7 +55,7 @@ DRAWN := newt_cdac newt_sampler newt_preamp newt_latch newt_bias \
 
 gds: $(DRAWN:%=build/gds/%.gds)
 
-$(DRAWN:%=build/gds/%.gds): layout/sky130_layers.py
+$(DRAWN:%=build/gds/%.gds): layout/sky130.py
 
 build/gds/newt_cdac.gds: layout/newt_cdac.py
 	@mkdir -p $(@D)

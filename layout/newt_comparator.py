@@ -7,9 +7,9 @@ import klayout.db as db
 
 FOLDER = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
 
-from sky130_layers import (
+from sky130 import (
     NWELL, DIFF, TAP, POLY, POLY_RES, LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4,
-    RPM, CAPM, NSDM, PSDM, NPC, LVTN, LABELS, PINS
+    RPM, CAPM, NSDM, PSDM, NPC, LVTN, LABELS, PINS, nm, rectangle, cut_centres
 )
 
 # Routing levels, from li up, with the cut below each and its pad on either side
@@ -20,10 +20,6 @@ CUTS = {MET1: (MCON, 0.17, 0.29, 0.29), MET2: (VIA1, 0.15, 0.32, 0.32),
 TRACK = 0.3             # met2 bus width
 SD = 0.29               # source/drain strip between gates
 HEAD = 0.33             # poly head around a gate contact
-
-
-def nm(value):
-    return int(round(value * 200)) * 5
 
 
 class Row:
@@ -42,22 +38,15 @@ class Cell:
         self.name = name
 
     def box(self, layer, x0, y0, x1, y1):
-        index = self.layout.layer(*layer)
-        self.top.shapes(index).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+        rectangle(self.top, layer, x0, y0, x1, y1)
 
     def centred(self, layer, x, y, width, height):
         self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
     def cuts(self, layer, x0, y0, x1, y1, size, space):
         """Centred grid of square cuts inside a window."""
-        pitch = size + space
-        columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-        rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-        start_x = (x0 + x1) / 2 - (columns - 1) * pitch / 2
-        start_y = (y0 + y1) / 2 - (rows - 1) * pitch / 2
-        for i in range(columns):
-            for j in range(rows):
-                self.centred(layer, start_x + i * pitch, start_y + j * pitch, size, size)
+        for x, y in cut_centres(x0, y0, x1, y1, size, space):
+            self.centred(layer, x, y, size, size)
 
     def stack(self, x, y, low, high):
         """Cuts and landing pads from one routing level up to another at a point."""

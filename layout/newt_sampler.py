@@ -11,9 +11,9 @@ import klayout.db as db
 
 OUTPUT_DIR = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
 
-from sky130_layers import (
+from sky130 import (
     NWELL, DIFF, TAP, POLY, LICON, NPC, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, CAPM,
-    NSDM, PSDM, LVTN, LABELS, PINS
+    NSDM, PSDM, LVTN, LABELS, PINS, nm, rectangle, cut_centres
 )
 
 # Device geometry, um
@@ -59,13 +59,8 @@ segments = {}           # (track, net) -> [x0, x1]
 vias = {}               # (track, net) -> x of each via1
 
 
-def nm(value):
-    return int(round(value * 200)) * 5
-
-
 def box(layer, x0, y0, x1, y1):
-    index = layout.layer(*layer)
-    top.shapes(index).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+    rectangle(top, layer, x0, y0, x1, y1)
 
 
 def centred(layer, x, y, width, height):
@@ -80,14 +75,8 @@ def label(layer, text, x, y, width, height):
 
 
 def via_array(layer, x0, y0, x1, y1, size, space):
-    pitch = size + space
-    columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    start_x = (x0 + x1) / 2 - (columns - 1) * pitch / 2
-    start_y = (y0 + y1) / 2 - (rows - 1) * pitch / 2
-    for i in range(columns):
-        for j in range(rows):
-            centred(layer, start_x + i * pitch, start_y + j * pitch, size, size)
+    for x, y in cut_centres(x0, y0, x1, y1, size, space):
+        centred(layer, x, y, size, size)
 
 
 def track_y(key):

@@ -9,9 +9,9 @@ import klayout.db as db
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-from sky130_layers import (
+from sky130 import (
     NWELL, DIFF, TAP, POLY, POLY_RES, LICON, NPC, RPM, NSDM, PSDM, LVTN, LI, MCON, MET1, VIA1,
-    MET2, VIA2, MET3, LABELS, PINS
+    MET2, VIA2, MET3, LABELS, PINS, nm, rectangle
 )
 MET2_LABEL = LABELS[MET2]
 MET2_PIN = PINS[MET2]
@@ -34,15 +34,9 @@ origin_y = 0.0
 sign = 1
 
 
-def nm(value):
-    return int(round(value * 200)) * 5
-
-
 def box(layer, x0, y0, x1, y1):
     """A rectangle in the current side's local frame (the N side is the P side mirrored in y)."""
-    ya, yb = origin_y + sign * y0, origin_y + sign * y1
-    shape = db.Box(nm(min(x0, x1)), nm(min(ya, yb)), nm(max(x0, x1)), nm(max(ya, yb)))
-    cell.shapes(layout.layer(*layer)).insert(shape)
+    rectangle(cell, layer, x0, origin_y + sign * y0, x1, origin_y + sign * y1)
 
 
 def centred(layer, x, y, width, height):
