@@ -165,7 +165,7 @@ install because CI makes no plots).
 | Folder | Contents |
 |---|---|
 | analog/ | one leaf cell a file, and newt_core.spice, which wires them with the boundary cells and the estimated runs between them |
-| layout/ | the klayout.db scripts that draw the drawn leaves (newt_cdac, newt_comparator for the preamp, latch and bias, newt_sampler, newt_strings for both strings), and the script of their pictures |
+| layout/ | the klayout.db scripts that draw the drawn leaves (newt_cdac, newt_comparator for the preamp, latch and bias, newt_sampler, newt_strings for both strings), sky130.py with the layers and shape primitives that they share, and the script of their pictures |
 | rtl/ | the sequencer (newt_seq), its calibration engine (newt_cal), term registers, correction adder and clock gate, and the d_cosim wrapper |
 | model/ | the real-number model of the analog core (newt_core_model) and the top module that runs it around the sequencer for the linearity, sndr and convert benches |
 | tb/ | the sequencer's self-checking testbench around the model, and its reset test (Icarus) |
