@@ -24,8 +24,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit b5
 `signoff run` ended SIGNOFF PASS on all five configurations (signoff/newt.toml for the converter,
 and cdac.toml, comparator.toml, sampler.toml and strings.toml for the drawn leaves), with all
 five planted faults caught (four in newt.toml, the layout fault in cdac.toml). The commits after
-it change the docs and take the layout scripts' layers from one table, with the same shapes in
-every drawn cell. "Extracted" means ngspice simulations with every drawn leaf (both capacitor
+it change the docs and move the layout scripts' layers and shape primitives into one module,
+with the same shapes in every drawn cell (KLayout's layout diff of each GDS). "Extracted" means ngspice simulations with every drawn leaf (both capacitor
 arrays, the preamp, latch and bias, the sampler and both strings) from its extracted layout
 (capacitance only), the drivers and the boundary cells on their transistor netlists, and the
 runs between the blocks estimated; "transistors" is a whole-converter run in that state.
