@@ -209,7 +209,8 @@ capacitors high at the slow and low at the fast corners.
      - model (sndr)
    * - Comparator offset before calibration, reported
      - none
-     - 1.84 mV sigma
+     - 1.84 mV, the sigma of 20 seeds; from 20 samples the spread can be up to 1.37 times that
+       (one-sided 95 percent bound)
      - tt, 20 seeds
      - extracted (offset)
    * - Eight DC inputs, same terms, model against transistor codes

@@ -54,7 +54,7 @@ doc/datasheet.rst has the full tables, the curves and the layouts.
 | Codes at +-1.4 V, 1.0 V common mode | 1023 and 0 | 1023 and 0, no change of the next code | all four | transistors |
 | First calibration pair of bit 9 after +-0.88 V: null codes inside 0..63 | at least 4 codes from a rail (own row) | 24 codes | all four, two seeds | transistors |
 | r_9 after +0.88 V against r_9 after -0.88 V | at most 1 quarter LSB (own row) | 0 | all four, two seeds | transistors |
-| Comparator offset, sigma of 20 seeds | reported | 1.84 mV | tt | extracted |
+| Comparator offset, sigma of 20 seeds | reported | 1.84 mV; from 20 samples the spread can be up to 1.37 times that (one-sided 95 percent bound) | tt | extracted |
 | Comparator offset, sigma of 20 seeds | at most 2.7 mV (own row) | 1.86 mV worst (ff_hot) | ss_cold, ff_hot | extracted |
 | Comparator noise, input referred, estimate from .noise | at most 250 uV (own row) | 155 uV worst (ff_hot) | all four | extracted |
 | Sampling-charge residue | at most 0.25 LSB (own row) | 0.14 LSB worst (ff_hot) | all four | extracted |
